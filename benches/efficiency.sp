@@ -1,0 +1,56 @@
+efficiency bench
+* ----------------------------------------------------------------------------
+* efficiency.sp    Tuned efficiency and reverse charge at 3.3 V
+* ----------------------------------------------------------------------------
+
+.include ../netlist/maaduct.spice
+.include ../netlist/tuning_logic_cosim.spice
+.include inductive_link.spice
+
+* ----------------------------------------------------------------------------
+* Timing in carrier cycles
+* ----------------------------------------------------------------------------
+
+.param period     = {1 / 13.56e6}
+.param vset       = 3.3
+.param amplitude0 = 2.5
+.param tpd        = {10 * period}
+.param tstop      = {250 * period}
+
+.include macro_fixture.spice
+
+* Transmitter held from the end of acquisition on either side
+Bfreeze FREEZE 0 V = max(v(TRACK1), v(TRACK2))
+
+* VDD18 external load
+Iext   VDD18 0 50u
+
+* Tuning logic
+Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
++ FC1_6 FC1_7 FC1_8 FC1_9 FC1_10 FC1_11 FC1_12 FC1_13 FC1_14 FC1_15 FC1_16
++ FC1_17 FC1_18 FC1_19 FC1_20 FC1_21 FC1_22 FC1_23 RC1_1 RC1_2 RC1_3 RC1_4
++ RC1_5 RC1_6 RC1_7 FC2_1 FC2_2 FC2_3 FC2_4 FC2_5 FC2_6 FC2_7 FC2_8 FC2_9
++ FC2_10 FC2_11 FC2_12 FC2_13 FC2_14 FC2_15 FC2_16 FC2_17 FC2_18 FC2_19 FC2_20
++ FC2_21 FC2_22 FC2_23 RC2_1 RC2_2 RC2_3 RC2_4 RC2_5 RC2_6 RC2_7 TRACK1 WIDEN1
++ TRACK2 WIDEN2 tuning_logic
+
+* The step adapts at the switch edges under a 1 ns ceiling.
+.tran 0.2n {tstop} 0 1n uic
+
+.control
+* ngspice cuts trtol to 1 when A devices are present, which takes four times
+* the time points of trtol 7 here. At 7, a rejected step after a logic event
+* sends the Icarus time backwards about once in 70 cycles, which ngspice
+* reports as an error. 3 showed neither in 130 cycles.
+set xtrtol=3
+run
+let fall_code1 = 1 + (v(FC1_1) + v(FC1_2) + v(FC1_3) + v(FC1_4) + v(FC1_5) + v(FC1_6) + v(FC1_7) + v(FC1_8) + v(FC1_9) + v(FC1_10) + v(FC1_11) + v(FC1_12) + v(FC1_13) + v(FC1_14) + v(FC1_15) + v(FC1_16) + v(FC1_17) + v(FC1_18) + v(FC1_19) + v(FC1_20) + v(FC1_21) + v(FC1_22) + v(FC1_23)) / 1.8
+let rise_code1 = 1 + (v(RC1_1) + v(RC1_2) + v(RC1_3) + v(RC1_4) + v(RC1_5) + v(RC1_6) + v(RC1_7)) / 1.8
+let fall_code2 = 1 + (v(FC2_1) + v(FC2_2) + v(FC2_3) + v(FC2_4) + v(FC2_5) + v(FC2_6) + v(FC2_7) + v(FC2_8) + v(FC2_9) + v(FC2_10) + v(FC2_11) + v(FC2_12) + v(FC2_13) + v(FC2_14) + v(FC2_15) + v(FC2_16) + v(FC2_17) + v(FC2_18) + v(FC2_19) + v(FC2_20) + v(FC2_21) + v(FC2_22) + v(FC2_23)) / 1.8
+let rise_code2 = 1 + (v(RC2_1) + v(RC2_2) + v(RC2_3) + v(RC2_4) + v(RC2_5) + v(RC2_6) + v(RC2_7)) / 1.8
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+rusage everything
+wrdata waves.txt v(AC1) v(AC2) i(Vpin1) i(Vpin2) i(l.xlink.lcoil) v(VDC) i(Vsupply) v(VDD18) v(xrect.G1) v(xrect.G2) v(xctl.RISE1) v(xctl.FALL1) v(xctl.RISE2) v(xctl.FALL2) fall_code1 rise_code1 fall_code2 rise_code2 v(TRACK1) v(TRACK2) v(WIDEN1) v(WIDEN2) v(RST_N) v(EN_HV)
+.endc
