@@ -22,6 +22,11 @@ efficiency bench
 * Transmitter held from the end of acquisition on either side
 Bfreeze FREEZE 0 V = max(v(TRACK1), v(TRACK2))
 
+* Time since the freeze, 1 V per us, so the run can stop once the window that
+* follows acquisition is complete
+Bwindow 0 WINDOW_TIME I = (v(FREEZE) > 0.5) ? 1u : 0
+Cwindow WINDOW_TIME 0 1p
+
 * VDD18 external load
 Iext   VDD18 0 50u
 
@@ -34,15 +39,16 @@ Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
 + FC2_21 FC2_22 FC2_23 RC2_1 RC2_2 RC2_3 RC2_4 RC2_5 RC2_6 RC2_7 TRACK1 WIDEN1
 + TRACK2 WIDEN2 tuning_logic
 
-* The step adapts at the switch edges under a 1 ns ceiling.
-.tran 0.2n {tstop} 0 1n uic
+* Steps of 1 ns let the gate and arming latches of drive_logic flip across a
+* single step and skip cycles, so the ceiling is 0.4 ns.
+.tran 0.1n {tstop} 0 0.4n uic
 
 .control
 * ngspice cuts trtol to 1 when A devices are present, which takes four times
-* the time points of trtol 7 here. At 7, a rejected step after a logic event
-* sends the Icarus time backwards about once in 70 cycles, which ngspice
-* reports as an error. 3 showed neither in 130 cycles.
+* the time points of trtol 7 here. 3 is kept, with the 0.4 ns ceiling on the
+* step that the latches need (see the .tran line).
 set xtrtol=3
+stop when v(WINDOW_TIME) > 5
 run
 let fall_code1 = 1 + (v(FC1_1) + v(FC1_2) + v(FC1_3) + v(FC1_4) + v(FC1_5) + v(FC1_6) + v(FC1_7) + v(FC1_8) + v(FC1_9) + v(FC1_10) + v(FC1_11) + v(FC1_12) + v(FC1_13) + v(FC1_14) + v(FC1_15) + v(FC1_16) + v(FC1_17) + v(FC1_18) + v(FC1_19) + v(FC1_20) + v(FC1_21) + v(FC1_22) + v(FC1_23)) / 1.8
 let rise_code1 = 1 + (v(RC1_1) + v(RC1_2) + v(RC1_3) + v(RC1_4) + v(RC1_5) + v(RC1_6) + v(RC1_7)) / 1.8

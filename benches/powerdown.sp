@@ -22,5 +22,5 @@ Xmacro AC1 AC2 VDC VDD18 0 PD TRIM2 0 0 maaduct
 * The current is taken from a transient because an operating point of the
 * latches can settle in a state that the transient never reaches.
 .tran 10n 20u 0 50n
-.meas tran idd_ua avg par('-1e6 * i(Vmeter)') from=15u to=20u
+.meas tran idd_ua avg par('1e6 * i(Vmeter)') from=15u to=20u
 .meas tran vdd18_v avg v(VDD18) from=15u to=20u

@@ -87,7 +87,11 @@ Rhold_rc2_5 RC2_5 0 1k
 Rhold_rc2_6 RC2_6 0 1k
 Rhold_rc2_7 RC2_7 0 1k
 
-.tran 0.2n {tstop} 0 1n uic
+* Steps of 1 ns let the gate and arming latches of drive_logic flip across a
+* single step and skip cycles, so the ceiling is 0.4 ns, with the same
+* truncation tolerance as the testbenches that cosimulate the logic.
+.options trtol=3
+.tran 0.1n {tstop} 0 0.4n uic
 
 .control
 run

@@ -30,15 +30,14 @@ Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
 + FC2_21 FC2_22 FC2_23 RC2_1 RC2_2 RC2_3 RC2_4 RC2_5 RC2_6 RC2_7 TRACK1 WIDEN1
 + TRACK2 WIDEN2 tuning_logic
 
-.tran 0.2n {tstop} 0 1n uic
+.tran 0.1n {tstop} 0 0.4n uic
 
 
 
 .control
 * ngspice cuts trtol to 1 when A devices are present, which takes four times
-* the time points of trtol 7 here. At 7, a rejected step after a logic event
-* sends the Icarus time backwards about once in 70 cycles, which ngspice
-* reports as an error. 3 showed neither in 130 cycles.
+* the time points of trtol 7 here. 3 is kept, with the 0.4 ns ceiling on the
+* step that the latches need (see the .tran line).
 set xtrtol=3
 run
 rusage everything

@@ -16,8 +16,8 @@ wake bench
 .param amplitude0 = {2.5 * vdd / 3.3}
 .param tpd        = {10 * period}
 .param tfreeze    = {310 * period}
-.param tstep      = {350 * period}
-.param tstop      = {420 * period}
+.param tstep      = {330 * period}
+.param tstop      = {372 * period}
 
 .include macro_fixture.spice
 
@@ -25,8 +25,8 @@ wake bench
 Vfreeze FREEZE 0 pwl(0 0 {tfreeze} 0 {tfreeze + 1n} 1)
 
 * VDD18 external load, one pulse to 0.5 mA with 5 ns edges
-Iext   VDD18 0 pwl(0 50u {tstep} 50u {tstep + 5n} 500u {tstep + 2u} 500u
-+ {tstep + 2u + 5n} 50u)
+Iext   VDD18 0 pwl(0 50u {tstep} 50u {tstep + 5n} 500u {tstep + 1.5u} 500u
++ {tstep + 1.5u + 5n} 50u)
 
 * Tuning logic
 Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
@@ -37,14 +37,14 @@ Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
 + FC2_21 FC2_22 FC2_23 RC2_1 RC2_2 RC2_3 RC2_4 RC2_5 RC2_6 RC2_7 TRACK1 WIDEN1
 + TRACK2 WIDEN2 tuning_logic
 
-* The step adapts at the switch edges under a 1 ns ceiling.
-.tran 0.2n {tstop} 0 1n uic
+* Steps of 1 ns let the gate and arming latches of drive_logic flip across a
+* single step and skip cycles, so the ceiling is 0.4 ns.
+.tran 0.1n {tstop} 0 0.4n uic
 
 .control
 * ngspice cuts trtol to 1 when A devices are present, which takes four times
-* the time points of trtol 7 here. At 7, a rejected step after a logic event
-* sends the Icarus time backwards about once in 70 cycles, which ngspice
-* reports as an error. 3 showed neither in 130 cycles.
+* the time points of trtol 7 here. 3 is kept, with the 0.4 ns ceiling on the
+* step that the latches need (see the .tran line).
 set xtrtol=3
 run
 set wr_singlescale

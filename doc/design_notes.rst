@@ -26,9 +26,28 @@ d_cosim, and the first wrapper had one 64-bit output. Each side now has its own
 The first 20-cycle timing run of the whole macro at tt took 21 s of one core
 per carrier cycle. ngspice lowers trtol from 7 to 1 when the circuit has
 XSPICE devices, which gave 870 time points per cycle against 195 without the
-logic. The long testbenches now set xtrtol to 7 and use the KLU solver, which
-brought the same run to 4.4 s per cycle. This is still over the 2.5 s budget
-of the architecture.
+logic. With xtrtol set to 7 and the KLU solver the same run took 4.4 s per
+cycle, and a whole 280-cycle efficiency run 3.6 s per cycle.
+
+That efficiency run then failed in two ways. ngspice reported "time reversal
+in Icarus Shim VPI" four times, because a time step that follows a logic event
+can be rejected after Icarus has already advanced, and Icarus cannot step
+back. Runs of 130 cycles gave two such errors at xtrtol 5 and none at 1, 2 or
+3, but a 250-cycle run at xtrtol 3 still gave twelve, all during the fall
+search, when the codes change every 4 cycles. With the 100 ps output delay of
+d_cosim, each code change cut the analog step back to the logic output time.
+Three 90-cycle runs over the fall search gave two errors with the 100 ps delay
+and none with 2 ns, with inputs delayed by 20 ps or by 8 ns. The code lines
+now follow the logic clock by 2 ns, which the codes can afford, since each side
+uses them half a period later.
+
+The second failure was that 60% of the cycles in the window had no drive
+pulse. A run with the codes held showed the gate and arming latches of
+drive_logic flipping together with PH1 across a single 0.7 ns step, while
+drive_logic alone, replayed with the same input waveforms at 20 ps steps,
+held its state. A 130-cycle run with a 0.4 ns step ceiling and xtrtol 3 gave
+exactly one pulse per side in every cycle. The long testbenches now use these
+settings, and the safe-state testbench uses trtol 3 and the same ceiling.
 
 1.3 Comparator pair
 -------------------
@@ -65,3 +84,23 @@ which would draw crowbar current in the first VDC inverter. A device now holds
 the shifter low while EN_HV is low. It draws about 0.3 mA from VDC if IN is
 high while EN_HV is low, which power_control never allows because RST_N and
 EN_HV are released together.
+
+1.5 Testbenches
+---------------
+
+The first power-down run printed -0.065 uA. The measure took the current of
+the ammeter with the wrong sign, since ngspice counts a source current
+positive from its plus node through the source. The sign is fixed, and the
+figure is 0.065 uA at tt and 85 C.
+
+A testbench copied from an older deck left the transmitter FREEZE input
+undriven, and ngspice stopped with a singular matrix at the first time point.
+Every testbench that includes the macro fixture now drives FREEZE.
+
+The ldo testbench first stood in for the comparator pairs with a 3.6 kohm
+resistor drawing 0.5 mA. The real pairs draw about 37 uA each while their
+switch nodes are high, so the lightest VDD18 load is about 0.14 mA rather
+than 0.55 mA. The testbench now loads VDD18 with both real comparator pairs
+held idle. The unity-gain frequency at 0.05 mA external load is then 3.0 MHz
+with 57 degrees of phase margin (tt, schematic), below the 6 MHz of the
+architecture but inside the locked rows.

@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from . import rectifier
-from .waves import MeasureError, mean, print_figures, read_table
+from .waves import MeasureError, mean, read_table, report
 
 COLUMNS = [
     "v(ac1)", "v(ac2)", "i(vpin1)", "i(vpin2)", "i(l.xlink.lcoil)", "v(vdc)", "i(vsupply)",
@@ -86,12 +86,7 @@ def main(argv=None):
                         help="length of the window that follows the end of acquisition")
     parser.add_argument("--external-ma", type=float, default=0.05, help="VDD18 load outside the macro")
     arguments = parser.parse_args(argv)
-    try:
-        print_figures(figures(arguments.waves, arguments.pd_cycle, arguments.window, arguments.external_ma * 1e-3))
-    except MeasureError as error:
-        print(f"efficiency: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("efficiency", lambda: figures(arguments.waves, arguments.pd_cycle, arguments.window, arguments.external_ma * 1e-3))
 
 
 if __name__ == "__main__":

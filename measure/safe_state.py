@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from . import rectifier
-from .waves import MeasureError, mean, print_figures, read_table
+from .waves import mean, read_table, report
 
 COLUMNS = ["v(ac1)", "v(ac2)", "i(vpin1)", "i(vpin2)", "v(vdc)", "v(xrect.g1)", "v(xrect.g2)"]
 
@@ -35,12 +35,7 @@ def main(argv=None):
     parser.add_argument("--window", type=int, nargs=2, required=True, metavar=("FIRST", "LAST"),
                         help="carrier cycles of the window")
     arguments = parser.parse_args(argv)
-    try:
-        print_figures(figures(arguments.waves, *arguments.window))
-    except MeasureError as error:
-        print(f"safe_state: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("safe_state", lambda: figures(arguments.waves, *arguments.window))
 
 
 if __name__ == "__main__":

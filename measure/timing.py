@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .waves import MeasureError, print_figures
+from .waves import MeasureError, report
 
 
 def figures(log, cycles):
@@ -30,12 +30,7 @@ def main(argv=None):
     parser.add_argument("log", help="ngspice log of the run")
     parser.add_argument("--cycles", type=int, required=True, help="carrier cycles simulated")
     arguments = parser.parse_args(argv)
-    try:
-        print_figures(figures(arguments.log, arguments.cycles))
-    except MeasureError as error:
-        print(f"timing: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("timing", lambda: figures(arguments.log, arguments.cycles))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from . import rectifier
-from .waves import MeasureError, crossings, mean, print_figures, read_table
+from .waves import MeasureError, crossings, mean, read_table, report
 
 COLUMNS = ["v(ac1)", "v(ac2)", "i(vpin1)", "i(vpin2)", "v(vdc)", "v(vdd18)", "v(xrect.g1)", "v(xrect.g2)",
            "v(rst_n)", "v(en_hv)"]
@@ -71,12 +71,7 @@ def main(argv=None):
     parser.add_argument("--step", type=int, nargs=2, required=True, metavar=("FIRST", "LAST"),
                         help="carrier cycles that hold the load pulse and its settling")
     arguments = parser.parse_args(argv)
-    try:
-        print_figures(figures(arguments.waves, arguments.pd_cycle, *arguments.window, arguments.step))
-    except MeasureError as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return report("wake", lambda: figures(arguments.waves, arguments.pd_cycle, *arguments.window, arguments.step))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +66,20 @@ def crossings(time, values, level, rising=True):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def report(tool, compute):
+    """Print the figures that compute returns, or say why there are none and return 1."""
+    try:
+        figures = compute()
+        for name, value in figures.items():
+            if isinstance(value, float) and not math.isfinite(value):
+                raise MeasureError(f"figure {name} is not a number")
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
 
 
 def print_figures(figures):

@@ -19,7 +19,10 @@ Ain [CLK RST_N EARLY1 LATE1 EARLY2 LATE2] [clk_d rst_n_d early1_d late1_d
 
 * Logic core
 * The first node of each vector is the most significant bit of the module
-* ports, taken in their order (pins_in, side1_out, side2_out).
+* ports, taken in their order (pins_in, side1_out, side2_out). The code lines
+* follow the clock by 2 ns. With a shorter delay d_cosim cuts the analog time
+* step back to each logic output, and a later rejected step then finds Icarus
+* ahead of ngspice, which it reports as a time reversal.
 Acore [clk_d rst_n_d early1_d late1_d early2_d late2_d] [fc1_23_d fc1_22_d
 + fc1_21_d fc1_20_d fc1_19_d fc1_18_d fc1_17_d fc1_16_d fc1_15_d fc1_14_d
 + fc1_13_d fc1_12_d fc1_11_d fc1_10_d fc1_9_d fc1_8_d fc1_7_d fc1_6_d fc1_5_d
@@ -29,7 +32,7 @@ Acore [clk_d rst_n_d early1_d late1_d early2_d late2_d] [fc1_23_d fc1_22_d
 + fc2_11_d fc2_10_d fc2_9_d fc2_8_d fc2_7_d fc2_6_d fc2_5_d fc2_4_d fc2_3_d
 + fc2_2_d fc2_1_d rc2_7_d rc2_6_d rc2_5_d rc2_4_d rc2_3_d rc2_2_d rc2_1_d
 + widen2_d track2_d] logic_core
-.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tuning_logic.vvp"] delay=100p
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tuning_logic.vvp"] delay=2n
 
 * Output bridges
 Aout [fc1_23_d fc1_22_d fc1_21_d fc1_20_d fc1_19_d fc1_18_d fc1_17_d fc1_16_d

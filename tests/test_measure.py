@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import efficiency, rectifier, safe_state, wake
+from measure import efficiency, rectifier, safe_state, timing, wake
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -181,3 +181,19 @@ def test_command_fails_and_prints_no_figure(tool, capsys):
     arguments = [str(CASES / "missing_column.txt")] + arguments
     assert tool.main(arguments) != 0
     assert "=" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Simulation time
+# ----------------------------------------------------------------------------
+
+def test_timing_divides_by_cycles():
+    found = timing.figures(CASES / "timing_log.txt", 20)
+    assert found["cpu_s_per_cycle"] == pytest.approx(2.5)
+    assert found["points_per_cycle"] == pytest.approx(200)
+
+
+@pytest.mark.parametrize("name", ["timing_log_cut.txt", "absent.txt"])
+def test_timing_refuses_a_log_without_totals(name):
+    with pytest.raises(MeasureError):
+        timing.figures(CASES / name, 20)
