@@ -104,3 +104,28 @@ than 0.55 mA. The testbench now loads VDD18 with both real comparator pairs
 held idle. The unity-gain frequency at 0.05 mA external load is then 3.0 MHz
 with 57 degrees of phase margin (tt, schematic), below the 6 MHz of the
 architecture but inside the locked rows.
+
+1.6 VDD18 before the LDO starts
+-------------------------------
+
+In the first cycles after PD falls, before the LDO has started, VDD18 was
+seen at -0.2 to -0.4 V in a tt run with the codes held. The discharge switch
+has let go, and the comparator input devices, whose sources sit on the switch
+nodes, pull VDD18 toward the -0.7 V of the conducting drain junctions. The
+LDO takes VDD18 to 1.8 V within about 30 cycles, and no block was seen to
+misbehave, but the excursion forward-biases junctions on VDD18 and is open.
+
+2 Known misses of the first cut
+===============================
+
+The comparator pair misses its intended threshold ranges (comparator
+testbench, tt, schematic). The fall range is about -170 to +25 mV against -60
+to +20 mV, because the array runs at 80 uA for speed and is not in weak
+inversion. With the lead applied the rise threshold reaches only +0.39 to
++0.60 V against +0.3 to +1.1 V, because the gate bias of the thick-oxide
+inputs is limited by VDD18. Without the lead it is -0.25 to -0.05 V against
+-0.4 to +0.4 V. The fall delay is 1.75 ns at tt against 1 to 1.5 ns.
+
+drive_logic holds 72 transistors against about 60, and the macro about 490
+against 450. Gate drive is 0.87 mW at ff_hot (drive_path testbench,
+schematic), over the 0.8 mW budget, which is set at 3.3 V.

@@ -33,7 +33,7 @@ def side_cycles(time, node, vdc, start, stop, period=PERIOD):
     """Whole carrier periods of one side, each from its node rising to the next, starting in the window."""
     offset = side_phase(time, node, vdc, start, stop, period)
     count = int(round((stop - start) / period))
-    edges = [start + offset + (index - 1) * period for index in range(count + 1)]
+    edges = [start + offset + index * period for index in range(count + 1)]
     # The last period ends past the window by the phase offset, so the run must reach it.
     return [(begin, end) for begin, end in zip(edges[:-1], edges[1:]) if begin >= time[0] and end <= time[-1]]
 

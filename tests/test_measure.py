@@ -132,7 +132,7 @@ def test_side_cycles_follow_the_node():
     node = np.where((phase > 0.25) & (phase < 0.75), -0.05, 3.3)
     cycles = rectifier.side_cycles(time, node, 3.3, PERIOD, 5 * PERIOD)
     assert len(cycles) == 4
-    assert (cycles[0][0] / PERIOD) % 1.0 == pytest.approx(0.75, abs=1e-3)
+    assert cycles[0][0] == pytest.approx(1.75 * PERIOD, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------

@@ -27,7 +27,34 @@ Side 2 mirrors side 1 on AC2.
 
 ## 1 Results at typical
 
-RESULTS_TABLE
+The figures below were taken on the schematic (no layout is extracted yet) in
+the sign-off run `signoff run signoff/maaduct.toml` at the typical corner
+(tt, 3.3 V, 27 C). The wake figures were computed by the wake measurement
+from the waveforms of that run, because its load-step window ended exactly at
+the end of the run and the measurement refused it. The window now ends one
+cycle earlier. The limits are those of the maaduct specification.
+
+| Figure                                  | Limit         | tt                | Testbench   |
+|-----------------------------------------|---------------|-------------------|-------------|
+| Tuned cycles with one pulse per switch  | 64 of 64      | 64                | efficiency  |
+| Efficiency after tuning                 | 70% min       | 87.3%             | efficiency  |
+| Reverse charge per cycle                | 3% max        | 0%                | efficiency  |
+| Rise threshold after trim               | reported      | +61 mV            | efficiency  |
+| Fall threshold after trim               | reported      | -25 mV            | efficiency  |
+| Active overhead from VDC                | 0.8 mA max    | 0.363 mA          | efficiency  |
+| VDD18 error 300 cycles after PD falls   | 2% max        | 0.56%             | wake        |
+| Reverse charge 300 cycles after PD      | 3% max        | 0%                | wake        |
+| VDD18 peak-to-peak in the load step     | 150 mV max    | 104 mV            | wake        |
+| LDO phase margin, 0.05 / 0.5 mA         | 45 deg min    | 57.2 / 57.6 deg   | ldo         |
+| VDD18 error with mismatch (10 samples)  | 2% max        | 1.11%             | ldo         |
+| Bias start-up                           | 5 us max      | 1.84 us           | bias        |
+| Power-down current at 85 C              | 5 uA max      | 0.065 uA          | powerdown   |
+| Safe-state cycles with one pulse        | 100 of 100    | 100               | safe_state  |
+
+The efficiency window starts one cycle after acquisition ends (93 cycles
+after PD falls at tt) and holds the first widening. The figures at ss_cold and
+ff_hot, and every open item, are printed by the same run. Items not met or
+not built yet are listed in signoff/pending.
 
 ## 2 Use
 
