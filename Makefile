@@ -5,7 +5,7 @@
 SIGNOFF   ?= signoff
 PYTHON    ?= python3
 IVERILOG  ?= iverilog
-CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/tuning_logic.sv rtl/tuning_logic_cosim.sv
 
 .PHONY: all rtl logic-reset test signoff efficiency timing corners clean

@@ -115,7 +115,48 @@ nodes, pull VDD18 toward the -0.7 V of the conducting drain junctions. The
 LDO takes VDD18 to 1.8 V within about 30 cycles, and no block was seen to
 misbehave, but the excursion forward-biases junctions on VDD18 and is open.
 
-2 Known misses of the first cut
+1.7 Efficiency testbench at ff_hot
+----------------------------------
+
+In the first whole sign-off run the efficiency testbench at ff_hot had not
+finished after 60 minutes, while tt and ss_cold finished in about 22 minutes
+each (1290 s and 1374 s of analysis time for about 170 cycles, under eight
+parallel runs). The run was stopped by the time limit, so no waveform was
+kept and the cause is not analysed yet. The testbench limit is now 50 minutes,
+so that CI stays under an hour, and the efficiency, reverse-charge and
+function rows are open in signoff/pending for ff_hot.
+
+1.8 Measurement windows
+-----------------------
+
+The wake measurement refused all three corners of the first whole run,
+because its load-step window ended exactly at the end of the run and the last
+time point fell a few femtoseconds short of it. The window now ends one cycle
+earlier. The side cycles of every window also started one period early, which
+a unit test now catches.
+
+2 Simulation time
+=================
+
+The table below gives the analysis time of the long testbenches in the first
+whole sign-off run, with eight runs in parallel on eight cores (schematic,
+xtrtol 3, 0.4 ns step ceiling).
+
+======================  ========  ===========  ==================
+Testbench and corner    Cycles    Analysis s   Seconds per cycle
+======================  ========  ===========  ==================
+efficiency, tt          about 170 1290         7.6
+efficiency, ss_cold     about 182 1374         7.5
+wake, tt                372       3071         8.3
+wake, ss_cold           372       2938         7.9
+wake, ff_hot            372       3061         8.2
+======================  ========  ===========  ==================
+
+This is about three times the 2.5 s per cycle of the architecture. The first
+20-cycle timing run at tt took 4.4 s per cycle, but with 1 ns steps, which
+proved too coarse (section 1.2).
+
+3 Known misses of the first cut
 ===============================
 
 The comparator pair misses its intended threshold ranges (comparator
