@@ -170,3 +170,12 @@ inputs is limited by VDD18. Without the lead it is -0.25 to -0.05 V against
 drive_logic holds 72 transistors against about 60, and the macro about 490
 against 450. Gate drive is 0.87 mW at ff_hot (drive_path testbench,
 schematic), over the 0.8 mW budget, which is set at 3.3 V.
+
+The bias core is a delta-VBE over R current reference held by a servo
+amplifier, not the MOS beta multiplier of the architecture. The stack of two
+thick-oxide gate-source voltages and one VBE does not fit in 3.0 V at ss_cold.
+Its start-up is shown by the bias testbench (1.84 us at tt, schematic).
+
+The tuning logic is instanced beside maaduct_control inside maaduct rather
+than in it, so that the safe-state testbench can hold the codes without a
+switch in the product.
