@@ -156,6 +156,11 @@ This is about three times the 2.5 s per cycle of the architecture. The first
 20-cycle timing run at tt took 4.4 s per cycle, but with 1 ns steps, which
 proved too coarse (section 1.2).
 
+The whole CI run (.ci/run on a fresh clone, eight cores) took 3025 s for the
+tests and the sign-off, and ended SIGNOFF OPEN. Its longest parts were the
+three wake runs and the ff_hot efficiency run, which stops at its 50-minute
+limit.
+
 3 Known misses of the first cut
 ===============================
 
