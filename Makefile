@@ -8,7 +8,7 @@ IVERILOG  ?= iverilog
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/tuning_logic.sv rtl/tuning_logic_cosim.sv
 
-.PHONY: all rtl logic-reset test signoff efficiency timing corners clean
+.PHONY: all rtl logic-reset test signoff efficiency timing corners powerup-pd-high clean
 
 all: rtl
 
@@ -58,6 +58,10 @@ corners: rtl
 	    $(SIGNOFF) sim signoff/maaduct.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# First power-up with PD high at the corners that CI leaves out
+powerup-pd-high: rtl
+	$(SIGNOFF) sim signoff/maaduct.toml powerup --corner ss_cold,ff_hot --at pd_cycles=60
 
 clean:
 	rm -rf build

@@ -19,10 +19,9 @@ RSUP    SUP    VDD18  2
 * Switch nodes
 * ----------------------------------------------------------------------------
 
-* Antiphase sines from -0.5 to 3.3 V, the low end standing for the clipped
-* conduction phase of each node.
-VAC1    S1     0      SIN(1.4 1.9 {freq} 0 0 0)
-VAC2    S2     0      SIN(1.4 1.9 {freq} 0 0 180)
+* Antiphase sines from -0.75 V (a node on its drain junction) to VDC + 0.5 V
+VAC1    S1     0      SIN({(vdd - 0.25) / 2} {(vdd + 1.25) / 2} {freq} 0 0 0)
+VAC2    S2     0      SIN({(vdd - 0.25) / 2} {(vdd + 1.25) / 2} {freq} 0 0 180)
 
 * Ringing of 0.3 V at 500 MHz is added to each node just after it falls
 * through 0.3 V, where a switch edge would put it.
@@ -30,8 +29,8 @@ VRING1  S1     R1     PWL(0 0  44.1n 0  44.6n 0.3  45.1n 0  45.6n -0.3  46.1n 0
 +                         46.6n 0.2  47.1n 0  47.6n -0.2  48.1n 0  73.746n 0) r=0
 VRING2  S2     R2     PWL(0 0  7.2n 0  7.7n 0.3  8.2n 0  8.7n -0.3  9.2n 0
 +                         9.7n 0.2  10.2n 0  10.7n -0.2  11.2n 0  73.746n 0) r=0
-RAC1    R1     AC1    50
-RAC2    R2     AC2    50
+RAC1    R1     AC1    5
+RAC2    R2     AC2    5
 
 * ----------------------------------------------------------------------------
 * Device under test and loads
@@ -44,8 +43,6 @@ CCLK    CLK    0      30f
 CPH1    PH1    0      25f
 CPH2    PH2    0      25f
 
-.save v(AC1) v(AC2) v(CLK) v(PH1) v(PH2) i(VSUP)
-
 * ----------------------------------------------------------------------------
 * Measures over ten carrier cycles from cycle 3
 * ----------------------------------------------------------------------------
@@ -53,6 +50,9 @@ CPH2    PH2    0      25f
 .control
 set num_threads=1
 tran 0.05n 1000n 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata nodes.txt all
 let tbegin = 3 * 73.746e-9
 let tend = 13 * 73.746e-9
 meas tran clkmean avg v(CLK) from=$&tbegin to=$&tend

@@ -14,7 +14,7 @@ drive path bench: drive_logic, gate_driver and power_stage
 Vdc      dc_source   0          {vdd}
 Rdc      dc_source   vdc        0.2
 Cdc      vdc         0          4.7n
-Vdd18    v18_source  0          PWL(0 1.8 460n 1.8 470n 0)
+Vdd18    v18_source  0          PWL(0 1.8 681n 1.8 691n 0)
 Rdd18    v18_source  vdd18      1
 Cdd18    vdd18       0          200p
 
@@ -60,6 +60,8 @@ Rac2     ac2         vdc        1k
 *   2        FALL rises before RISE and RISE stays high to 70 ns (late, early)
 *   3        RISE and FALL high from 38 ns to the cycle end (maximum on-time)
 *   4        RISE 40 to 50 ns, FALL stays low (blanking alone ends the pulse)
+*   6, 7, 8  RISE 0.5 ns before, with and 0.5 ns after PH falling, FALL
+*            1 ns after RISE (set race)
 Vph      ph_source   0          PWL(
 + 0n 0  10n 0  10.2n 1.8  46.85n 1.8
 + 47.05n 0  83.7n 0  83.9n 1.8  120.55n 1.8
@@ -67,7 +69,10 @@ Vph      ph_source   0          PWL(
 + 194.45n 0  231.1n 0  231.3n 1.8  267.95n 1.8
 + 268.15n 0  304.8n 0  305n 1.8  341.65n 1.8
 + 341.85n 0  378.5n 0  378.7n 1.8  415.35n 1.8
-+ 415.55n 0)
++ 415.55n 0  452.2n 0  452.4n 1.8  489.05n 1.8
++ 489.25n 0  525.9n 0  526.1n 1.8  562.75n 1.8
++ 562.95n 0  599.6n 0  599.8n 1.8  636.45n 1.8
++ 636.65n 0)
 Vrise    rise_source 0          PWL(
 + 0n 0  50n 0  50.2n 1.8  74n 1.8
 + 74.2n 0  123.7n 0  123.9n 1.8  147.7n 1.8
@@ -75,23 +80,29 @@ Vrise    rise_source 0          PWL(
 + 227.6n 0  269.1n 0  269.3n 1.8  304.1n 1.8
 + 304.3n 0  344.8n 0  345n 1.8  354.8n 1.8
 + 355n 0  418.5n 0  418.7n 1.8  442.5n 1.8
-+ 442.7n 0)
++ 442.7n 0  488.55n 0  488.75n 1.8  512.2n 1.8
++ 512.4n 0  562.75n 0  562.95n 1.8  585.9n 1.8
++ 586.1n 0  636.95n 0  637.15n 1.8  659.6n 1.8
++ 659.8n 0)
 Vfall    fall_source 0          PWL(
 + 0n 0  51n 0  51.2n 1.8  70n 1.8
 + 70.2n 0  124.7n 0  124.9n 1.8  143.7n 1.8
 + 143.9n 0  196.4n 0  196.6n 1.8  217.4n 1.8
 + 217.6n 0  270.1n 0  270.3n 1.8  304.1n 1.8
 + 304.3n 0  419.5n 0  419.7n 1.8  438.5n 1.8
-+ 438.7n 0)
++ 438.7n 0  489.55n 0  489.75n 1.8  512.2n 1.8
++ 512.4n 0  563.75n 0  563.95n 1.8  585.9n 1.8
++ 586.1n 0  637.95n 0  638.15n 1.8  659.6n 1.8
++ 659.8n 0)
 Rph      ph_source   ph         1k
 Rrise    rise_source rise       1k
 Rfall    fall_source fall       1k
 
-* EN_HV falls at 452 ns and VDD18 is removed from 460 to 470 ns, as in
+* EN_HV falls at 673 ns and VDD18 is removed from 681 to 691 ns, as in
 * power-down, and the drivers must hold both gates low without it.
 Vrst     rst_source  0          PWL(0 0 5n 0 5.2n 1.8)
 Rrst     rst_source  rst_n      1k
-Ven      en_source   0          PWL(0 {vdd} 452n {vdd} 452.2n 0)
+Ven      en_source   0          PWL(0 {vdd} 673n {vdd} 673.2n 0)
 Ren      en_source   en_hv      1k
 
 * ----------------------------------------------------------------------------
@@ -100,7 +111,7 @@ Ren      en_source   en_hv      1k
 
 .save v(rise) v(fall) v(gate1) v(g1) v(g2) v(ac1) v(early1) v(late1)
 + v(xlogic1.window) i(vmeter1) i(vmeter2)
-.tran 0.01n 530n 0 0.05n
+.tran 0.01n 750n 0 0.05n
 
 * turn-on and turn-off paths and the sample delay (to the EARLY window close), cycle 1
 .meas tran t_on   TRIG v(rise)  VAL=0.9 RISE=1 TD=83.7n TARG v(g1) VAL={vdd/2} RISE=1 TD=83.7n
@@ -138,8 +149,15 @@ Ren      en_source   en_hv      1k
 .meas tran late_flag_c2  param='v_late2 > 0.9 ? 1 : 0'
 .meas tran flag_errors   param='early_flag_c1 + late_flag_c1 + 2 - early_flag_c2 - late_flag_c2'
 
+* set race, the gate held from turn-on until FALL ends the pulse
+.meas tran race_early MIN v(g1) FROM=492.5n TO=511.9n
+.meas tran race_even  MIN v(g1) FROM=566.7n TO=585.6n
+.meas tran race_late  MIN v(g1) FROM=641n TO=659.3n
+.meas tran race_low   param='race_early < race_even ? race_early : race_even'
+.meas tran race_gate_min_pct param='100 * (race_low < race_late ? race_low : race_late) / vdd'
+
 * idle side while running, and the active side without EN_HV and VDD18
-.meas tran g2_peak_v   MAX v(g2) FROM=10n TO=452n
-.meas tran hold_gate_v MAX v(g1) FROM=455n TO=530n
+.meas tran g2_peak_v   MAX v(g2) FROM=10n TO=673n
+.meas tran hold_gate_v MAX v(g1) FROM=676n TO=750n
 
 .end

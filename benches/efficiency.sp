@@ -20,15 +20,19 @@ efficiency bench
 .include macro_fixture.spice
 
 * Transmitter held from the end of acquisition on either side
-Bfreeze FREEZE 0 V = max(v(TRACK1), v(TRACK2))
+* A current source into a resistor, because a voltage-type B source that reads
+* the logic bridges stalled the KLU solver at ff_hot (33 iterations a point).
+Bfreeze 0 FREEZE I = 1m * max(v(TRACK1), v(TRACK2))
+Rfreeze FREEZE 0 1k
 
 * Time since the freeze, 1 V per us, so the run can stop once the window that
 * follows acquisition is complete
 Bwindow 0 WINDOW_TIME I = (v(FREEZE) > 0.5) ? 1u : 0
 Cwindow WINDOW_TIME 0 1p
 
-* VDD18 external load
-Iext   VDD18 0 50u
+* VDD18 external load, 0.05 mA at 1.8 V. A resistor and not a current
+* source, which would pull the unpowered rail below VSS at power-up.
+Rext   VDD18 0 36k
 
 * Tuning logic
 Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
@@ -56,7 +60,7 @@ let fall_code2 = 1 + (v(FC2_1) + v(FC2_2) + v(FC2_3) + v(FC2_4) + v(FC2_5) + v(F
 let rise_code2 = 1 + (v(RC2_1) + v(RC2_2) + v(RC2_3) + v(RC2_4) + v(RC2_5) + v(RC2_6) + v(RC2_7)) / 1.8
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 rusage everything
-wrdata waves.txt v(AC1) v(AC2) i(Vpin1) i(Vpin2) i(l.xlink.lcoil) v(VDC) i(Vsupply) v(VDD18) v(xrect.G1) v(xrect.G2) v(xctl.RISE1) v(xctl.FALL1) v(xctl.RISE2) v(xctl.FALL2) fall_code1 rise_code1 fall_code2 rise_code2 v(TRACK1) v(TRACK2) v(WIDEN1) v(WIDEN2) v(RST_N) v(EN_HV)
+wrdata waves.txt v(AC1) v(AC2) i(Vpin1) i(Vpin2) i(l.xlink.lcoil) v(VDC) i(v.xlink.vload) i(Vsupply) v(VDD18) v(xrect.G1) v(xrect.G2) v(xctl.RISE1) v(xctl.FALL1) v(xctl.RISE2) v(xctl.FALL2) fall_code1 rise_code1 fall_code2 rise_code2 v(TRACK1) v(TRACK2) v(WIDEN1) v(WIDEN2) v(RST_N) v(EN_HV)
 .endc

@@ -22,8 +22,9 @@ safe state bench
 * Transmitter held from tfreeze
 Vfreeze FREEZE 0 pwl(0 0 {tfreeze} 0 {tfreeze + 1n} 1)
 
-* VDD18 external load
-Iext   VDD18 0 50u
+* VDD18 external load, 0.05 mA at 1.8 V. A resistor and not a current
+* source, which would pull the unpowered rail below VSS at power-up.
+Rext   VDD18 0 36k
 
 * Codes tied low in place of the tuning logic
 Rhold_fc1_1 FC1_1 0 1k
@@ -97,6 +98,6 @@ Rhold_rc2_7 RC2_7 0 1k
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata waves.txt v(AC1) v(AC2) i(Vpin1) i(Vpin2) v(VDC) v(xrect.G1) v(xrect.G2)
 .endc

@@ -12,14 +12,15 @@ timing bench
 .param amplitude0 = 2.5
 .param tpd        = {1 * period}
 .param tfreeze    = 1
-.param tstop      = {20 * period}
+.param tstop      = {54 * period}
 
 .include macro_fixture.spice
 
 * Transmitter held from tfreeze
 Vfreeze FREEZE 0 pwl(0 0 {tfreeze} 0 {tfreeze + 1n} 1)
 
-Iext   VDD18 0 50u
+* VDD18 external load
+Rext   VDD18 0 36k
 
 * Tuning logic
 Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
@@ -38,7 +39,14 @@ Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
 * ngspice cuts trtol to 1 when A devices are present, which takes four times
 * the time points of trtol 7 here. 3 is kept, with the 0.4 ns ceiling on the
 * step that the latches need (see the .tran line).
+* Cycles 33 to 53 after PD falls are timed, because RST_N is released near
+* cycle 28 and quiet cycles cost less than half as much as active ones.
 set xtrtol=3
+let tfirst = 34 / 13.56e6
+stop when time > $&tfirst
 run
+rusage everything
+delete all
+resume
 rusage everything
 .endc

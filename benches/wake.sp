@@ -24,9 +24,12 @@ wake bench
 * Transmitter held from tfreeze
 Vfreeze FREEZE 0 pwl(0 0 {tfreeze} 0 {tfreeze + 1n} 1)
 
-* VDD18 external load, one pulse to 0.5 mA with 5 ns edges
-Iext   VDD18 0 pwl(0 50u {tstep} 50u {tstep + 5n} 500u {tstep + 1.5u} 500u
-+ {tstep + 1.5u + 5n} 50u)
+* VDD18 external load, 0.05 mA at 1.8 V in a resistor, and one pulse of 0.45 mA
+* more with 5 ns edges. A resistor and not a current source carries the base
+* load, because a source would pull the unpowered rail below VSS.
+Rext   VDD18 0 36k
+Istep  VDD18 0 pwl(0 0 {tstep} 0 {tstep + 5n} 450u {tstep + 1.5u} 450u
++ {tstep + 1.5u + 5n} 0)
 
 * Tuning logic
 Xtuning CLK RST_N EARLY1 LATE1 EARLY2 LATE2 FC1_1 FC1_2 FC1_3 FC1_4 FC1_5
@@ -49,7 +52,7 @@ set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 rusage everything
-wrdata waves.txt v(AC1) v(AC2) i(Vpin1) i(Vpin2) v(VDC) v(VDD18) v(xrect.G1) v(xrect.G2) v(RST_N) v(EN_HV)
+wrdata waves.txt v(AC1) v(AC2) i(Vpin1) i(Vpin2) v(VDC) v(VDD18) v(xrect.G1) v(xrect.G2) v(RST_N) v(EN_HV) i(Vsense1) i(Vsense2)
 .endc

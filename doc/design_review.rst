@@ -42,11 +42,14 @@ The findings are listed in the table below.
      - About 5 s of one core per carrier cycle made the long runs about
        445 CPU-minutes, which does not fit a CI run.
      - critical
-     - Efficiency runs 280 cycles and wake 440, both from a typed passive
-       steady state with a 1 ns maximum step. CI runs three corners. The
-       mismatch and crossing runs are make targets outside CI.
-     - timing testbench (make timing), and the CI wall time, both recorded
-       in the design notes.
+     - The efficiency run stops 64 cycles after acquisition ends (about 170
+       cycles in all) and wake runs 372 cycles, both from a typed passive
+       steady state with a 0.4 ns step ceiling, because 1 ns steps lost gate
+       pulses. CI runs three corners. The mismatch and crossing runs are make
+       targets outside CI.
+     - timing testbench (make timing), which times active cycles after the
+       release, and the CI wall time, both recorded in the design notes. The
+       2.5 s per cycle of the plan is open (sim_time_budget).
    * - R3
      - The tank slews the node through VSS at 0.3 to 0.5 V/ns, so a rise
        threshold range that ended at +0.4 V could not fire early enough and
@@ -80,7 +83,9 @@ The findings are listed in the table below.
        5 MHz crossover, and a bleed to fix it broke the overhead limit.
      - major
      - The comparator bias sets the minimum pass current without a bleed.
-       The crossover is 6 MHz or more with 55 degrees at the lightest load.
+       The plan asks for a 6 MHz crossover with 55 degrees at the lightest
+       load. The first circuit reached 3.0 MHz with 57 degrees at tt, and
+       the locked rows, not the 6 MHz, are what is held.
      - ldo testbench, rows ldo_phase_margin at both loads and
        vdd18_mismatch. wake testbench, row load_step.
    * - R7
@@ -89,8 +94,9 @@ The findings are listed in the table below.
      - major
      - RST_N and EN_HV stay released until PD rises and are taken back only
        below a 1.5 V brown-out level held for more than 1 us.
-     - wake testbench, row no_reset_in_step. power_control testbench. The
-       VDC sag case is open (crossings).
+     - wake testbench, row no_reset_in_step. power_control testbench, which
+       dips VDD18 to 1.65 V for 2 us and to 1.3 V for 0.5 us and 3 us. The
+       VDC sag case of the whole macro is open (crossings).
    * - R8
      - Offsets after trim averaged both edges of each comparator output and
        read -0.13 V for a -20 mV threshold.
@@ -100,3 +106,122 @@ The findings are listed in the table below.
      - efficiency testbench, figures rise_offset_mv and fall_offset_mv,
        with their known-answer test. The comparator testbench gives the
        static offset with a slow ramp.
+
+2 Second round, after the first circuit
+=======================================
+
+The first circuit was then run and read against the plan, and the plan was
+changed where it failed. The faults are listed in the table below with the
+fix that the circuit now has and the testbench or row that covers it. Where
+the fix is not complete, the item is open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a switch node on its drain junction, 1.8 V devices of the
+       comparator pair and the clock squarer saw 2.3 to 2.5 V.
+     - critical
+     - Folded comparator arrays fed from VDC with thick-oxide code
+       switches and summing devices. Every clock squarer device on the
+       clamped inputs is thick-oxide.
+     - comparator and clock testbenches with the node at -0.75 V through
+       5 ohm, rows comparator_thin_oxide and clock_thin_oxide.
+   * - S2
+     - VDD18 went to -0.2 to -0.4 V before the LDO started.
+     - major
+     - Arrays cut until the release. The first power-up testbench showed
+       the cause that remained to be the testbench load, an ideal current
+       source on the unpowered rail, now a resistor.
+     - rows wake_vdd18_min and powerup_vdd18_min.
+   * - S3
+     - Fall trim steps of 4 to 5.7 mV where the codes settle.
+     - major
+     - Units, reference and base proportioned for the settling band.
+     - comparator testbench with 10 mismatch samples, rows
+       fall_step_at_settling, fall_range_below and fall_range_above.
+   * - S4
+     - Rise threshold capped near +0.6 V.
+     - major
+     - VDC-fed rise references and a folded rise array with thick PMOS
+       code switches.
+     - comparator testbench, figure rise_lead_max_mv. The runs with the
+       rise code forced to each end are open (forced_rise_code).
+   * - S5
+     - The bias core was not a beta multiplier.
+     - major
+     - Delta-VBE beta multiplier with start-up and enable.
+     - bias testbench, rows bias_startup and bias_start_on_ramp.
+   * - S6
+     - LDO margin fell to 39.6 degrees at 2.4 mA, and the amplifier tail
+       had 0.18 V at ss_cold.
+     - major
+     - Native input pair, smaller pass device, new compensation.
+     - ldo testbench, rows ldo_phase_margin, ldo_margin_heavy and
+       ldo_tail_headroom.
+   * - S7
+     - A first power-up with PD low released EN_HV at VDC of 0.95 V and
+       latched VDC at 1.05 V.
+     - critical
+     - Ordered power-up behind a VDC guard, a bias detector and a
+       reference settling timer.
+     - power_control testbench (rows order_release, order_early_release),
+       powerup testbench from nothing with PD low and high (rows
+       powerup_*).
+   * - S8
+     - The efficiency run stalled at ff_hot.
+     - critical
+     - The transmitter freeze is a current-type source into a resistor.
+     - efficiency testbench at ff_hot in CI.
+   * - S9
+     - Simulation cost three times the budget, and the timing testbench
+       timed quiet cycles.
+     - major
+     - The timing testbench times cycles 33 to 53 after PD falls.
+     - make timing, recorded in the design notes. The 2.5 s per cycle is
+       open (sim_time_budget).
+   * - S10
+     - Tests that a wrong design passed.
+     - major
+     - Logic checks after release and after a reset in each phase, rows on
+       the widening, tests that kill each listed measurement mutation, load
+       power from the load current and efficiencies above 100% refused.
+     - logic testbench rows logic_safe_state, logic_widening and
+       logic_majority with a planted fault, pytest.
+   * - P1
+     - An NMOS cascode would not bound the summing node.
+     - critical
+     - Folded arrays with PMOS cascodes, so the junction current comes from
+       VDC.
+     - as S1, and figure vdd18_peak_ma of the comparator testbench.
+   * - P2
+     - A VDC-fed reference alone buys no rise range.
+     - major
+     - Folded rise array and thick PMOS code switches.
+     - as S4.
+   * - P3
+     - The VDC-fed reference puts VDC on the lead switches.
+     - major
+     - The lead switches are thick PMOS, and the reference branch is held
+       at VSS while EN_HV is low.
+     - comparator testbench with EN_HV low and VDD18 at 0 V.
+   * - P4
+     - Releasing the discharge while the LDO starts pulls VDC down.
+     - major
+     - Break before make between the discharge switch and the pass device.
+     - power_control testbench, rows order_discharge_gap and
+       order_vdc_drop.
+   * - P5
+     - Comparator inputs carry junction current next to sensitive nodes.
+     - major
+     - The comparator inputs are their own pins (SENSE1, SENSE2) of the
+       control level, so a testbench reads their current. The guard ring and
+       line widths belong to the layout.
+     - wake testbench, figure sense_passive_ma. The layout items are open
+       (comparator_pair_layout).

@@ -48,15 +48,18 @@ def window(first_cycle, last_cycle, period=PERIOD):
 # Power
 # ----------------------------------------------------------------------------
 
-def efficiency_pct(time, v_ac1, v_ac2, i_coil, v_dc, start, stop, r_load=500.0, c_reservoir=4.7e-9):
+def efficiency_pct(time, v_ac1, v_ac2, i_coil, v_dc, i_load, start, stop, c_reservoir=4.7e-9):
     """Load power, with the reservoir's energy change, over the coil terminals' power."""
     p_in = mean(time, (v_ac1 - v_ac2) * i_coil, start, stop)
     if p_in <= 0:
         raise MeasureError(f"the coil delivers no power ({p_in:.3g} W)")
-    p_load = mean(time, v_dc * v_dc, start, stop) / r_load
+    p_load = mean(time, v_dc * i_load, start, stop)
     v_start, v_stop = np.interp([start, stop], time, v_dc)
     p_load += 0.5 * c_reservoir * (v_stop ** 2 - v_start ** 2) / (stop - start)
-    return 100.0 * p_load / p_in
+    efficiency = 100.0 * p_load / p_in
+    if not 0.0 < efficiency <= 100.0:
+        raise MeasureError(f"an efficiency of {efficiency:.1f}% is not physical")
+    return efficiency
 
 
 def overhead_ma(time, i_supply, i_external, start, stop):

@@ -11,24 +11,27 @@ from .waves import MeasureError, report
 
 
 def figures(log, cycles):
+    """Cost of the cycles between the last two resource reports of a run."""
     path = Path(log)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
     text = path.read_text(errors="replace")
     total = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", text)
     points = re.findall(r"(?m)^Transient timepoints = (\d+)", text)
-    if not total or not points:
-        raise MeasureError(f"{path}: no analysis time or time-point count (run 'rusage everything')")
+    iterations = re.findall(r"(?m)^Transient iterations = (\d+)", text)
+    if min(len(total), len(points), len(iterations)) < 2:
+        raise MeasureError(f"{path}: no resource report before and after the timed cycles (run 'rusage everything')")
     return {
-        "cpu_s_per_cycle": float(total[-1]) / cycles,
-        "points_per_cycle": int(points[-1]) / cycles,
+        "cpu_s_per_cycle": (float(total[-1]) - float(total[-2])) / cycles,
+        "points_per_cycle": (int(points[-1]) - int(points[-2])) / cycles,
+        "iterations_per_cycle": (int(iterations[-1]) - int(iterations[-2])) / cycles,
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Simulation time per carrier cycle")
     parser.add_argument("log", help="ngspice log of the run")
-    parser.add_argument("--cycles", type=int, required=True, help="carrier cycles simulated")
+    parser.add_argument("--cycles", type=int, required=True, help="carrier cycles between the two reports")
     arguments = parser.parse_args(argv)
     return report("timing", lambda: figures(arguments.log, arguments.cycles))
 

@@ -14,7 +14,7 @@ XMs3 set_n   RISE set_mid VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 XMs4 set_mid LEAD VSS     VSS   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, turn-on edge
 
 XMq1 GATE     set_n    VDD18    VDD18 sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ turn-on edge, drives the gate_driver OR
-XMq2 GATE     gate_off VDD18    VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holding only
+XMq2 GATE     gate_off VDD18    VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeper, equal to the pull-down pair
 XMq3 GATE     set_n    hold_mid VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, turn-off edge
 XMq4 hold_mid gate_off VSS      VSS   sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, turn-off edge
 
@@ -73,17 +73,21 @@ XMd6 delayed_n delayed VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad
 * Arming
 * ----------------------------------------------------------------------------
 
-* LEAD sets in PH once the sample delay has run out and holds until the gate sets.
+* LEAD sets in PH once the sample delay has run out and holds until the gate
+* sets. It clears from gate_n, the latched gate, so the set pulse cannot end
+* before GATE has crossed mid-rail, whichever of PH and RISE moves first.
+XMa13 gate_n  GATE      VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate sense, 2x for balance
+XMa14 gate_n  GATE      VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate sense, minimum
 XMa1  armed_n PH        arm_1 VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
 XMa2  arm_1   delayed_n arm_2 VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
 XMa3  armed_n LEAD      arm_3 VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
-XMa4  arm_3   gate_off  arm_2 VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
+XMa4  arm_3   gate_n    arm_2 VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
 XMa5  arm_2   RST_N     VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
 XMa6  armed_n RST_N     VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit, not critical
 XMa7  arm_4   PH        VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ unit, not critical
 XMa8  arm_4   delayed_n VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ unit, not critical
 XMa9  armed_n LEAD      arm_4 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ unit, not critical
-XMa10 armed_n gate_off  arm_4 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ clears armed as the gate sets
+XMa10 armed_n gate_n    arm_4 VDD18 sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1  $ clears armed as the gate sets
 XMa11 LEAD    armed_n   VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ drives LEAD and the set NAND
 XMa12 LEAD    armed_n   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58 $ drives LEAD and the set NAND
 

@@ -43,11 +43,16 @@ module tuning_side #(
 
     logic fall_up, fall_down, rise_up, rise_down;
     logic step_due, window_done, widen_due, changed;
+    logic [5:0] early_total, late_total;
 
     // Decisions
     assign step_due    = (step_count == 3'(STEP_CYCLES - 1));
     assign window_done = (settle_count == 2'd0) && (window_count == 6'(WINDOW - 1));
     assign widen_due   = (state == TRACK) && (widen_count == 9'(WIDEN_EVERY - 1));
+
+    // The flag of the last window cycle counts, so a decision weighs all 32
+    assign early_total = early_votes + 6'(early);
+    assign late_total  = late_votes + 6'(late);
 
     always_comb begin
         fall_up   = 1'b0;
@@ -62,10 +67,10 @@ module tuning_side #(
                     fall_up = !widen_rise_next && (fall_code < 5'(FALL_MAX));
                     rise_up =  widen_rise_next && (rise_code < 4'(RISE_MAX));
                 end else if (window_done) begin
-                    fall_up   = (early_votes > 6'(WINDOW / 2)) && (fall_code < 5'(FALL_MAX));
-                    fall_down = (early_votes < 6'(WINDOW / 2)) && (fall_code > 5'd1);
-                    rise_up   = (late_votes  > 6'(WINDOW / 2)) && (rise_code < 4'(RISE_MAX));
-                    rise_down = (late_votes  < 6'(WINDOW / 2)) && (rise_code > 4'd1);
+                    fall_up   = (early_total > 6'(WINDOW / 2)) && (fall_code < 5'(FALL_MAX));
+                    fall_down = (early_total < 6'(WINDOW / 2)) && (fall_code > 5'd1);
+                    rise_up   = (late_total  > 6'(WINDOW / 2)) && (rise_code < 4'(RISE_MAX));
+                    rise_down = (late_total  < 6'(WINDOW / 2)) && (rise_code > 4'd1);
                 end
             end
             default: ;

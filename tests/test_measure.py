@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import efficiency, rectifier, safe_state, timing, wake
+from measure import efficiency, powerup, rectifier, safe_state, stress, timing, wake
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -23,14 +23,15 @@ def grid(cycles, points=2000):
 # Efficiency
 # ----------------------------------------------------------------------------
 
-def test_efficiency_known_answer():
+@pytest.mark.parametrize("r_load", [500.0, 250.0])
+def test_efficiency_known_answer(r_load):
     time = grid(8)
     phase = 2 * math.pi * time / PERIOD
     v_dc = np.full_like(time, 3.3)
-    p_load = 3.3 ** 2 / 500
+    p_load = 3.3 ** 2 / r_load
     amplitude_v, amplitude_a = 4.0, 2 * p_load / 4.0 / 0.8
     result = rectifier.efficiency_pct(time, amplitude_v * np.sin(phase), 0 * time, amplitude_a * np.sin(phase),
-                                      v_dc, 2 * PERIOD, 6 * PERIOD)
+                                      v_dc, v_dc / r_load, 2 * PERIOD, 6 * PERIOD)
     assert result == pytest.approx(80.0, abs=0.05)
 
 
@@ -40,17 +41,33 @@ def test_efficiency_counts_reservoir_charge_on_the_load_side():
     start, stop = 2 * PERIOD, 6 * PERIOD
     v_dc = 3.3 + 0.05 * np.clip((time - start) / (stop - start), 0, 1)
     p_in = 0.5 * 4.0 * 0.01
-    expected_load = np.mean(v_dc[(time >= start) & (time <= stop)] ** 2) / 500
+    expected_load = np.mean(v_dc[(time >= start) & (time <= stop)] ** 2) / 800
     expected_load += 0.5 * 4.7e-9 * (3.35 ** 2 - 3.3 ** 2) / (stop - start)
-    result = rectifier.efficiency_pct(time, 4.0 * np.sin(phase), 0 * time, 0.01 * np.sin(phase), v_dc, start, stop)
+    result = rectifier.efficiency_pct(time, 4.0 * np.sin(phase), 0 * time, 0.01 * np.sin(phase), v_dc, v_dc / 800,
+                                      start, stop)
     assert result == pytest.approx(100 * expected_load / p_in, rel=2e-3)
-    assert result > 100 * 3.3 ** 2 / 500 / p_in + 5
+    assert result > 100 * 3.3 ** 2 / 800 / p_in + 5
+
+
+def test_efficiency_refuses_more_than_the_input():
+    time = grid(8)
+    phase = 2 * math.pi * time / PERIOD
+    v_dc = np.full_like(time, 3.3)
+    with pytest.raises(MeasureError):
+        rectifier.efficiency_pct(time, 4.0 * np.sin(phase), 0 * time, 0.01 * np.sin(phase), v_dc, v_dc / 100,
+                                 2 * PERIOD, 6 * PERIOD)
 
 
 def test_efficiency_refuses_a_window_outside_the_run():
     time = grid(4)
     with pytest.raises(MeasureError):
-        rectifier.efficiency_pct(time, time, time, time, time + 3.3, 2 * PERIOD, 6 * PERIOD)
+        rectifier.efficiency_pct(time, time, time, time, time + 3.3, time, 2 * PERIOD, 6 * PERIOD)
+
+
+def test_overhead_subtracts_the_external_load():
+    time = grid(4)
+    assert rectifier.overhead_ma(time, np.full_like(time, 0.4e-3), 0.05e-3, PERIOD, 3 * PERIOD) == \
+        pytest.approx(0.35, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -87,6 +104,19 @@ def test_reverse_sign_of_current_matters():
     cycles = [(0.0, PERIOD), (PERIOD, 2 * PERIOD)]
     assert rectifier.reverse_pct(time, current, node, gate, 3.3, cycles) == pytest.approx(2.0, rel=0.02)
     assert rectifier.reverse_pct(time, -current, node, gate, 3.3, cycles) > 100
+
+
+def test_reverse_ignores_current_outside_conduction():
+    time, current, node, gate = one_side((0.02, 0.02))
+    phase = (time / PERIOD) % 1.0
+    high = phase < 0.5
+    cycles = [(0.0, PERIOD), (PERIOD, 2 * PERIOD)]
+    # Current out of the pin while the node is high and the gate off is not forward charge
+    leaking_out = np.where(high, -0.03 * np.sin(2 * math.pi * phase), current)
+    assert rectifier.reverse_pct(time, leaking_out, node, gate, 3.3, cycles) == pytest.approx(2.0, rel=0.02)
+    # Current into the pin while the gate is off is not reverse charge
+    flowing_in = np.where(high, 0.03 * np.sin(2 * math.pi * phase), current)
+    assert rectifier.reverse_pct(time, flowing_in, node, gate, 3.3, cycles) == pytest.approx(2.0, rel=0.02)
 
 
 # ----------------------------------------------------------------------------
@@ -126,6 +156,43 @@ def test_thresholds_read_the_deciding_edges():
     assert fall_mv == pytest.approx(1e3 * (1.0 - 1.1 * fall_at), abs=2)
 
 
+def test_thresholds_take_the_last_fall_edge():
+    time = grid(2, points=20000)
+    phase = (time / PERIOD) % 1.0
+    node = 1.0 - 1.1 * phase
+    rise_out = np.where(phase > 0.5, 1.8, 0.0)
+    # A glitch of the fall output early in conduction, then the deciding edge
+    fall_out = np.where(((phase > 0.55) & (phase < 0.6)) | ((phase > 0.62) & (phase < 0.8)), 1.8, 0.0)
+    gate = np.where((phase > 0.52) & (phase < 0.82), 3.3, 0.0)
+    cycles = [(0.0, PERIOD), (PERIOD, 2 * PERIOD)]
+    _, fall_mv = rectifier.thresholds_mv(time, node, gate, rise_out, fall_out, 3.3, cycles)
+    assert fall_mv == pytest.approx(1e3 * (1.0 - 1.1 * 0.8), abs=2)
+
+
+def test_junction_time_before_and_after():
+    time = grid(3, points=20000)
+    phase = (time / PERIOD) % 1.0
+    # 2 ns on the junction before turn-on, 5 ns after turn-off
+    before = (phase >= 0.5) & (phase < 0.5 + 2e-9 / PERIOD)
+    on = (phase >= 0.5 + 2e-9 / PERIOD) & (phase < 0.9)
+    after = (phase >= 0.9) & (phase < 0.9 + 5e-9 / PERIOD)
+    node = np.where(before | after, -0.6, np.where(on, -0.05, 3.3))
+    gate = np.where(on, 3.3, 0.0)
+    cycles = [(0.0, PERIOD), (PERIOD, 2 * PERIOD), (2 * PERIOD, 3 * PERIOD)]
+    on_ns, off_ns = rectifier.junction_ns(time, node, gate, 3.3, cycles)
+    assert on_ns == pytest.approx(2.0, abs=0.05)
+    assert off_ns == pytest.approx(5.0, abs=0.05)
+
+
+def test_side_cycles_count_the_window_only():
+    time = grid(9)
+    phase = (time / PERIOD) % 1.0
+    node = np.where((phase > 0.25) & (phase < 0.75), -0.05, 3.3)
+    cycles = rectifier.side_cycles(time, node, 3.3, PERIOD, 5 * PERIOD)
+    assert len(cycles) == 4
+    assert cycles[-1][1] == pytest.approx(5.75 * PERIOD, rel=1e-3)
+
+
 def test_side_cycles_follow_the_node():
     time = grid(6)
     phase = (time / PERIOD) % 1.0
@@ -162,10 +229,87 @@ def test_reset_events_after_release():
 
 
 # ----------------------------------------------------------------------------
+# Whole figures from a synthetic run
+# ----------------------------------------------------------------------------
+
+def synthetic_run(path, cycles=20, reverse=(0.01, 0.04), en_hv_dip=None):
+    """A two-sided rectifier run with square nodes, half-sine conduction and a reverse pulse at each turn-off."""
+    time = grid(cycles, points=800)
+    phase = (time / PERIOD) % 1.0
+    columns = {}
+    for side, shift, fraction in ((1, 0.0, reverse[0]), (2, 0.5, reverse[1])):
+        local = (phase + shift) % 1.0
+        low = local >= 0.5
+        junction = low & ((local < 0.52) | (local >= 0.98))
+        on = low & ~junction
+        columns[f"v(ac{side})"] = np.where(junction, -0.5, np.where(on, -0.05, 3.35))
+        columns[f"v(xrect.g{side})"] = np.where(on, 3.3, 0.0)
+        forward = np.where(low, -0.03 * np.sin(2 * math.pi * (local - 0.5)), 0.0)
+        out_charge = 0.03 * PERIOD / math.pi
+        pulse = on & (local >= 0.98 - 1e-9 / PERIOD)
+        columns[f"i(vpin{side})"] = np.where(pulse, fraction * out_charge / 1e-9, forward)
+        columns[f"v(xctl.rise{side})"] = np.where(low & (local < 0.97), 1.8, 0.0)
+        columns[f"v(xctl.fall{side})"] = np.where(low & (local > 0.53) & (local < 0.96), 1.8, 0.0)
+        columns[f"fall_code{side}"] = np.full_like(time, 6.0)
+        columns[f"rise_code{side}"] = np.full_like(time, 3.0)
+        acquired = (4 + side) * PERIOD
+        columns[f"v(track{side})"] = np.where(time >= acquired, 1.8, 0.0)
+        columns[f"v(widen{side})"] = np.where((time >= acquired + PERIOD) & (time < acquired + 2 * PERIOD), 1.8, 0.0)
+    columns["v(vdc)"] = np.where((time > 1.5 * PERIOD) & (time < 1.6 * PERIOD), 3.1, 3.3)
+    columns["v(vdd18)"] = np.clip((time - PERIOD) / PERIOD, -0.02, 1) * 1.8
+    columns["i(vsense1)"] = np.where(time < 2 * PERIOD, 0.4e-3, 1e-5)
+    columns["i(vsense2)"] = np.where((time > 3 * PERIOD) & (time < 4 * PERIOD), -0.7e-3, 1e-5)
+    columns["i(v.xlink.vload)"] = np.full_like(time, 3.3 / 500)
+    p_in = 3.3 * 3.3 / 500 / 0.8
+    columns["i(l.xlink.lcoil)"] = p_in / (columns["v(ac1)"] - columns["v(ac2)"])
+    columns["i(vsupply)"] = np.full_like(time, 0.4e-3)
+    columns["v(rst_n)"] = np.where(time >= 5 * PERIOD, 1.8, 0.0)
+    en_hv = time >= 5 * PERIOD
+    if en_hv_dip is not None:
+        en_hv &= ~((time >= en_hv_dip * PERIOD) & (time < (en_hv_dip + 0.5) * PERIOD))
+    columns["v(en_hv)"] = np.where(en_hv, 3.3, 0.0)
+    names = list(columns)
+    table = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(["time"] + names), comments="")
+    return path
+
+
+@pytest.mark.parametrize("reverse", [(0.01, 0.04), (0.04, 0.01)])
+def test_efficiency_figures_take_the_worse_side(tmp_path, reverse):
+    found = efficiency.figures(synthetic_run(tmp_path / "waves.txt", reverse=reverse), 1, 10, 0.05e-3)
+    assert found["reverse_pct"] == pytest.approx(4.0, rel=0.05)
+    assert found["efficiency_pct"] == pytest.approx(80.0, abs=0.2)
+    assert found["overhead_ma"] == pytest.approx(0.35, rel=1e-3)
+    assert found["active_cycles"] == 10
+    assert found["widen_in_window"] == 1
+    assert found["widen_delay_cycles"] == pytest.approx(1.0, abs=0.01)
+    assert found["vdc_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert efficiency.figures(synthetic_run(tmp_path / "waves.txt", reverse=reverse), 1, 10, 0.05e-3,
+                              3.0)["vdc_error_pct"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("reverse", [(0.01, 0.04), (0.04, 0.01)])
+def test_wake_figures_take_the_worse_side(tmp_path, reverse):
+    found = wake.figures(synthetic_run(tmp_path / "waves.txt", reverse=reverse), 1, 8, 14, (15, 18))
+    assert found["reverse_pct"] == pytest.approx(4.0, rel=0.05)
+    assert found["reset_events"] == 0
+    assert found["vdd18_min_v"] == pytest.approx(-0.036, abs=1e-6)
+    assert found["vdc_min_wake_v"] == pytest.approx(3.1, abs=1e-6)
+    assert found["good_cycle"] == pytest.approx(0.95, abs=0.01)
+    assert found["sense_passive_ma"] == pytest.approx(0.7, rel=1e-6)
+
+
+def test_wake_counts_a_driver_release_taken_back(tmp_path):
+    found = wake.figures(synthetic_run(tmp_path / "waves.txt", en_hv_dip=16), 1, 8, 14, (15, 18))
+    assert found["reset_events"] == 1
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must be refused
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["garbled_row.txt", "missing_column.txt", "time_backwards.txt", "absent.txt"])
+@pytest.mark.parametrize("name", ["garbled_row.txt", "missing_column.txt", "time_backwards.txt", "nan_value.txt",
+                                  "absent.txt"])
 def test_bad_tables_are_refused(name):
     with pytest.raises(MeasureError):
         read_table(CASES / name, ["v(ac1)", "v(vdc)"])
@@ -187,13 +331,161 @@ def test_command_fails_and_prints_no_figure(tool, capsys):
 # Simulation time
 # ----------------------------------------------------------------------------
 
-def test_timing_divides_by_cycles():
+def test_timing_takes_the_cycles_between_reports():
     found = timing.figures(CASES / "timing_log.txt", 20)
     assert found["cpu_s_per_cycle"] == pytest.approx(2.5)
     assert found["points_per_cycle"] == pytest.approx(200)
+    assert found["iterations_per_cycle"] == pytest.approx(450)
 
 
-@pytest.mark.parametrize("name", ["timing_log_cut.txt", "absent.txt"])
+@pytest.mark.parametrize("name", ["timing_log_cut.txt", "timing_log_one_report.txt", "absent.txt"])
 def test_timing_refuses_a_log_without_totals(name):
     with pytest.raises(MeasureError):
         timing.figures(CASES / name, 20)
+
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+
+STRESS_NETLIST = CASES / "stress_cell.spice"
+
+
+def stress_table(path, first_mid, second_out):
+    """Top nets A, Y, VDD and the inner nets of two stacked leaves, with one peak each."""
+    time = np.linspace(0.0, 10e-9, 11)
+    columns = {
+        "v(a)": np.zeros_like(time),
+        "v(vdd)": np.full_like(time, 1.8),
+        "v(xdut.mid)": np.where(np.isclose(time, 3e-9, rtol=0, atol=1e-13), first_mid, 1.8),
+        "y": np.where(np.isclose(time, 7e-9, rtol=0, atol=1e-13), second_out, 0.0),
+        "v(xdut.xfirst.high)": np.full_like(time, 3.3),
+        "v(xdut.xsecond.high)": np.full_like(time, 3.3),
+    }
+    names = list(columns)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header=" ".join(["time"] + names), comments="")
+    return path
+
+
+@pytest.mark.parametrize("first_mid, second_out, expected", [(-0.5, 2.1, 2.3), (-0.5, 1.0, 2.3), (0.5, 2.4, 2.4)])
+def test_stress_takes_the_worst_device(tmp_path, first_mid, second_out, expected):
+    table = stress_table(tmp_path / "nodes.txt", first_mid, second_out)
+    found = stress.figures(table, [STRESS_NETLIST], "stress_top", "xdut", ["A", "Y", "VDD", "0"])
+    assert found["worst_thin_v"] == pytest.approx(expected, abs=1e-9)
+    assert found["thin_devices"] == 4
+
+
+def test_stress_skips_the_time_before_the_start(tmp_path):
+    table = stress_table(tmp_path / "nodes.txt", -0.5, 2.4)
+    found = stress.figures(table, [STRESS_NETLIST], "stress_top", "xdut", ["A", "Y", "VDD", "0"], start=5e-9)
+    assert found["worst_thin_v"] == pytest.approx(2.4, abs=1e-9)
+    found = stress.figures(table, [STRESS_NETLIST], "stress_top", "xdut", ["A", "Y", "VDD", "0"], start=8e-9)
+    assert found["worst_thin_v"] == pytest.approx(1.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("top, bindings", [("stress_top", ["A", "Y", "VDD"]), ("stress_short", ["A", "VDD"]),
+                                           ("no_such_cell", ["A"])])
+def test_stress_refuses_a_netlist_that_does_not_fit(tmp_path, top, bindings):
+    table = stress_table(tmp_path / "nodes.txt", -0.5, 2.4)
+    with pytest.raises(MeasureError):
+        stress.figures(table, [STRESS_NETLIST], top, "xdut", bindings)
+
+
+def test_stress_refuses_a_missing_node(tmp_path):
+    table = stress_table(tmp_path / "nodes.txt", -0.5, 2.4)
+    lines = (tmp_path / "nodes.txt").read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "y"]
+    rows = [" ".join(line.split()[index] for index in keep) for line in lines]
+    (tmp_path / "cut.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        stress.figures(tmp_path / "cut.txt", [STRESS_NETLIST], "stress_top", "xdut", ["A", "Y", "VDD", "0"])
+
+
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+def powerup_run(path, release_cycle=10.0, hv_early_cycle=None, stray_pulse_cycle=None, cycles=40, pd_cycle=None):
+    """VDC and VDD18 ramps, a release, then one gate pulse per side and cycle."""
+    time = grid(cycles, points=800)
+    phase = (time / PERIOD) % 1.0
+    ramp = np.clip(time / (5 * PERIOD), 0, 1)
+    released = time >= release_cycle * PERIOD
+    columns = {
+        "v(vdc)": 3.3 * ramp,
+        "v(vdd18)": np.clip(time / (8 * PERIOD), 0, 1) * 1.8 - 0.05 * (time < PERIOD),
+    }
+    for side, shift in ((1, 0.0), (2, 0.5)):
+        local = (phase + shift) % 1.0
+        low = local >= 0.5
+        columns[f"v(ac{side})"] = np.where(low, -0.05, 3.35 * ramp)
+        pulse = released & low & (local > 0.55) & (local < 0.95)
+        if stray_pulse_cycle is not None and side == 1:
+            pulse |= (time > stray_pulse_cycle * PERIOD) & (time < (stray_pulse_cycle + 0.2) * PERIOD)
+        columns[f"v(xrect.g{side})"] = np.where(pulse, 3.3, 0.0)
+    hv = released.copy()
+    if hv_early_cycle is not None:
+        hv |= (time >= hv_early_cycle * PERIOD) & (time < (hv_early_cycle + 1) * PERIOD)
+    columns["v(en_hv)"] = np.where(hv, columns["v(vdc)"], 0.0)
+    columns["v(rst_n)"] = np.where(released, 1.8, 0.0)
+    pd_high = np.zeros_like(time, dtype=bool) if pd_cycle is None else time < pd_cycle * PERIOD
+    columns["v(pd)"] = np.where(pd_high, columns["v(vdc)"], 0.0)
+    names = list(columns)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header=" ".join(["time"] + names), comments="")
+    return path
+
+
+def test_powerup_known_answer(tmp_path):
+    found = powerup.figures(powerup_run(tmp_path / "waves.txt", pd_cycle=2), 5, 20)
+    assert found["release_us"] == pytest.approx(1e6 * 8 * PERIOD, rel=1e-3)
+    assert found["release_vdd18_v"] == pytest.approx(1.8, abs=0.01)
+    assert found["early_releases"] == 0
+    assert found["pulses_before_release"] == 0
+    assert found["single_pulse_cycles"] == 20
+    assert found["vdd18_min_v"] == pytest.approx(-0.05, abs=1e-6)
+
+
+def test_powerup_ignores_a_gate_below_the_switch_threshold(tmp_path):
+    path = powerup_run(tmp_path / "waves.txt")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    gate = header.index("v(xrect.g1)")
+    rows = []
+    for line in lines[1:]:
+        values = line.split()
+        if 0.5 * PERIOD <= float(values[0]) < 3 * PERIOD:
+            values[gate] = "0.4"
+        rows.append(" ".join(values))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    assert powerup.figures(path, 5, 20)["pulses_before_release"] == 0
+
+
+def test_powerup_ignores_an_enable_below_the_device_threshold(tmp_path):
+    path = powerup_run(tmp_path / "waves.txt")
+    lines = path.read_text().splitlines()
+    enable = lines[0].split().index("v(en_hv)")
+    rows = []
+    for line in lines[1:]:
+        values = line.split()
+        if 0.5 * PERIOD <= float(values[0]) < 1.5 * PERIOD:
+            values[enable] = "0.6"
+        rows.append(" ".join(values))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    assert powerup.figures(path, 5, 20)["early_releases"] == 0
+
+
+def test_powerup_counts_an_early_release_and_a_stray_pulse(tmp_path):
+    found = powerup.figures(powerup_run(tmp_path / "waves.txt", hv_early_cycle=3, stray_pulse_cycle=4), 5, 20)
+    assert found["release_us"] == pytest.approx(1e6 * 10 * PERIOD, rel=1e-3)
+    assert found["early_releases"] == 1
+    assert found["pulses_before_release"] == 1
+
+
+@pytest.mark.parametrize("release_cycle, window, pd_cycle", [(100.0, 10, None), (10.0, 40, None), (10.0, 10, 12)])
+def test_powerup_refuses_a_run_without_release_or_window(tmp_path, release_cycle, window, pd_cycle):
+    with pytest.raises(MeasureError):
+        powerup.figures(powerup_run(tmp_path / "waves.txt", release_cycle=release_cycle, pd_cycle=pd_cycle), 5,
+                        window)

@@ -9,5 +9,7 @@ cut-down ngspice logs.
 | garbled_row.txt      | a value that is not a number   |
 | missing_column.txt   | no v(vdc) column               |
 | time_backwards.txt   | time that does not increase    |
-| timing_log.txt       | a log with known totals (50 s, 4000 points) |
+| nan_value.txt        | a value that is not finite     |
+| timing_log.txt       | a log with two reports, 50 s and 4000 points apart |
+| timing_log_one_report.txt | a log with one report only |
 | timing_log_cut.txt   | a log without its totals       |
