@@ -108,23 +108,26 @@ architecture but inside the locked rows.
 1.6 VDD18 before the LDO starts
 -------------------------------
 
-In the first cycles after PD falls, before the LDO has started, VDD18 was
-seen at -0.2 to -0.4 V in a tt run with the codes held. The discharge switch
-has let go, and the comparator input devices, whose sources sit on the switch
-nodes, pull VDD18 toward the -0.7 V of the conducting drain junctions. The
-LDO takes VDD18 to 1.8 V within about 30 cycles, and no block was seen to
-misbehave, but the excursion forward-biases junctions on VDD18 and is open.
+In the first cycles of a wake-up, before the LDO had started, VDD18 was seen
+at -0.2 to -0.4 V. The first power-up testbench from nothing showed the same
+at tt (-0.29 V while VDC was still under 1 V), with every net of the VDD18
+domain pulled down together and no device path from the switch nodes into
+VDD18. The cause was the testbench. Its external load was an ideal 50 uA
+current source, which pulls an unpowered rail below VSS until the substrate
+diodes hold it. The external load is now a 36 kohm resistor (0.05 mA at
+1.8 V) in every whole-macro testbench, and the wake load pulse is a source
+that is zero before the pulse. The comparator arrays are also cut until the
+release now (section 1.9), so the units that the first review named cannot
+pull VDD18 either.
 
 1.7 Efficiency testbench at ff_hot
 ----------------------------------
 
 In the first whole sign-off run the efficiency testbench at ff_hot had not
-finished after 60 minutes, while tt and ss_cold finished in about 22 minutes
-each (1290 s and 1374 s of analysis time for about 170 cycles, under eight
-parallel runs). The run was stopped by the time limit, so no waveform was
-kept and the cause is not analysed yet. The testbench limit is now 50 minutes,
-so that CI stays under an hour, and the efficiency, reverse-charge and
-function rows are open in signoff/pending for ff_hot.
+finished after 60 minutes. The cause was the transmitter freeze, a
+voltage-type B source that reads the logic bridges, which under KLU took 33
+Newton iterations per point from the start. It is now a current-type source
+into 1 kohm.
 
 1.8 Measurement windows
 -----------------------
@@ -135,51 +138,496 @@ time point fell a few femtoseconds short of it. The window now ends one cycle
 earlier. The side cycles of every window also started one period early, which
 a unit test now catches.
 
+The first power-up run with PD high was refused because two time points
+printed equal. Its PD edge forced steps under 1 ps, and the tables were
+written with 8 significant digits. Every whole-macro testbench now writes 11.
+
+1.9 Comparator pair, folded arrays
+----------------------------------
+
+Body-tied cascode pulled the summing node below VSS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PMOS cascodes between the array nodes and the summing nodes have their
+bodies on their sources, so that the array node sits near 1.5 V instead of
+1.8 V and the clamp follower keeps its headroom at VDC = 3.0 V. Their drains
+then sit in a well that follows the array node. When AC fell to -0.75 V the
+array node collapsed within a few ns and coupled the fall summing node XSF to
+-0.74 V, where the drain junction of its 1.8 V diode caught it. The keep-alive
+PMOS on VDD18 then saw 2.54 V (comparator bench, tt, schematic). The summing
+diodes and mirrors are now thick-oxide and the keep-alive current comes from
+VDC, so the node can swing below VSS without touching a 1.8 V device. The
+largest 1.8 V device voltage is now 1.84 V (tt), 1.84 V (ss_cold) and 1.83 V
+(ff_hot).
+
+Trapezoidal ringing read as oxide stress
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the default trapezoidal rule the FALL output rang to 1.92 V for one
+step after a code change, and the worst 1.8 V device voltage read 1.96 V at tt
+(comparator bench, schematic). The output node never exceeds VDD18 in the
+circuit. The bench now runs with Gear integration.
+
+Gate charge of the units moved the references
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The units draw their gate charge from the reference node when AC falls
+through their threshold and return it when AC rises. With a 10 uA fall
+reference on 3.2 pF, VGF fell by 60 mV when AC dropped into conduction and
+was still 18 mV low at the fall decision 40 ns later, so the dynamic threshold
+lay well above the static one and the fall delay read -0.39 ns (comparator
+bench, tt, schematic). A follower-driven VGF without the capacitor rang with
+a period of about 10 ns, stayed 0.26 V high while AC sat at VDC + 0.5 V, and
+gave a fall delay of 4.75 ns, so it was dropped. The fall reference now
+carries 20 uA on 3.2 pF and is within 1 mV of its static value at the fall
+decision.
+
+The rise gate VGU followed AC by 27% through a 2 um selector switch while AC
+slewed at 0.4 V/ns, and a single rise reference switched by the lead took
+longer than 60 ns to settle by 0.7 V. The rise array now uses two references
+(with and without the lead) on 1.8 pF each and selects one with 16 um
+thick-oxide PMOS switches driven from a VDC level shifter.
+
+Finite gain at the trip node moved the fall threshold with the corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 0.5 um load and mirror devices on the trip node the fall code whose
+threshold crosses 0 mV moved from 16.7 (ff_hot) to 20.5 (ss_cold), because
+the trip node rested at a corner-dependent level well away from the inverter
+threshold. Load and mirror with L = 1 um brought the crossing to between
+codes 20 and 21 at tt and ss_cold and between 18 and 19 at ff_hot
+(comparator bench, schematic).
+
+Fall trim steps scale with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The units work in weak to moderate inversion, so a fixed width ratio gives a
+threshold step proportional to n times the thermal voltage. The fall step is
+3.06 mV at ff_hot and 2.2 to 2.4 mV at ss_cold for the same codes. The band
+from -35 to 0 mV then covers 16 codes at ss_cold against 12 at ff_hot, and
+with 4 codes required on each side only 24 codes remain, so the nominal
+ss_cold run holds exactly 4 codes below and 4 above the band with no margin.
+
+Fall threshold spread under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ten mismatch samples at tt move the whole fall curve, with a standard
+deviation of 3.2 mV at code 12 (about 1.3 codes) and a mean 1.3 mV below the
+nominal run. Because the nominal curve has no code to spare at the band
+edges, 7 of 10 samples keep only 2 or 3 codes above the band and 3 of 10 put
+a coarse end step (up to 8.6 mV) inside it (comparator bench, tt, 10 samples,
+schematic). The contributor has not been isolated yet.
+
+Rise delay above the turn-on budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With AC slewing at 0.4 V/ns the rise output follows the static threshold by
+2.49 ns at tt, 2.30 ns at ss_cold and 2.86 ns at ff_hot (comparator bench,
+schematic), against a turn-on path of 2.5 ns in all. The array node XAR first
+rises by about 0.2 V while AC falls towards the threshold and then has to
+fall through the cascode level, and the summing node swings about 0.35 V. A wider
+summing diode lowered that swing but added capacitance and made the delay
+3.3 ns at tt, so it was not kept.
+
+1.10 Comparator pair, equal units
+---------------------------------
+
+Equal fall units leave little room in 24 codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every switched fall unit equal, the threshold step falls as 1/N, so the
+base must hold about 12 units before the settling band (-30 to -5 mV) starts
+and the step there stays near 3 mV. The corners then fan out. At ss_cold the
+smaller subthreshold slope puts -30 mV about 13% lower in N than at tt, and at
+ff_hot -5 mV sits about 3% higher in N than at tt. With 17 units between
+codes 3 and 20, the nominal tt curve keeps only 8.9 mV below and 3.4 mV above
+the band (comparator bench, tt, schematic), while ss_cold keeps 1.4 mV below
+and ff_hot 2.2 mV above. No choice of reference width and base width
+(searched in quarter units) gave tt more than about 3.9 mV above the band with
+the tt step under 3.0 mV.
+
+Mismatch came from the trip-current chain, not the units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut moved its whole fall curve with a standard deviation of 3.2 mV
+(comparator bench, tt, 10 samples, schematic). Estimated from the kit's
+matching constants (8.2 mV um thick NMOS, 12 mV um thick PMOS, 3.4 and
+5.9 mV um thin) and the gm/I of each device, the largest terms were the
+2 um and 4 um summing diode and mirror (about 2.6 mV), the clamp replica,
+whose 3.7 um PMOS carried the clamp's 15.5 uA share of the trip current
+(about 2 mV), the thin VBN and VBP mirrors (about 1.3 mV) and the units and
+reference together (about 1.3 mV). The units were made 10 um by 2 um, the
+reference 22 units, the trip current in the cascode was cut from 20 uA to
+7.5 uA with a mirror gain of 4, and the thin bias mirrors were doubled in
+area. The spread is now about 1.4 mV (comparator bench, tt, 10 samples,
+schematic). One sample still keeps code 20 only 0.6 mV above -5 mV. No run with one device enlarged at a time was made.
+
+Unit gate charge lifted VGF during the fall ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Wider units couple the 5 mV/ns ramp of AC into VGF through their gate
+capacitance in moderate inversion. With 10 um units, 40 uA of reference
+current and 3.2 pF, VGF sat 8 mV above its quiet value at the fall decision,
+and the fall delay read 4.3 ns (comparator bench, tt, schematic). With 6.3 pF
+the lift was 3.6 mV in a run with 7.5 um by 1.5 um units. It was not measured
+on the final sizes. The lift is part of the fall delay that the bench
+reports.
+
+The clamp sets the fall delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clamp carrying only about 1 uA at the trip, the array node sits
+0.2 to 0.5 V under the cascode level while the units take the excess, and the
+fall delay read 3.4 to 4.1 ns at tt (comparator bench, schematic). Taking the
+clamp replica from a tap 5 squares under VCPF holds the node close to the trip
+level and gave 2.7 ns at tt, 3.4 ns at ss_cold and 2.35 ns at ff_hot. The
+clamp then carries about 10 uA at the trip, and its share of the reference
+current drifts from 0.21 (ss_cold) to 0.26 (ff_hot), which moves the ss_cold
+curve up and the ff_hot curve down by about 1.5 mV each. Raising the array
+source from 60 to 80 uA, with the reference narrowed to keep the curve in
+place, gives 2.47 ns at tt, 2.93 ns at ss_cold and 2.15 ns at ff_hot for
+15 uA more from VDC. The first cut's 1.95 ns (tt) and 2.46 ns (ss_cold) were
+not recovered. Note that the bench starts its delay ramp at -60 mV, so a
+curve that sits lower reads faster. A run with the curve 25 mV lower read
+1.3 ns at tt.
+
+Clamp replica at L = 2 moved the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Replica devices at L = 2 against a clamp and cascode at L = 1 moved the
+ff_hot fall curve 8 mV down and the tt curve 4 mV down (comparator bench,
+schematic), leaving no ff_hot code above -5 mV. The replica is back at
+L = 1.
+
+Rejected output-stage changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A thin NMOS from YF to VSS driven by ZF, meant as positive feedback, latched
+the fall output and every fall threshold measurement failed (comparator
+bench, ss_cold, schematic). A thin NMOS clamp on YR with its gate on VBP drew
+45 uA from VDD18 while disabled, because VBP floats high then (comparator
+bench, tt, schematic). Both were removed. A thin PMOS clamp holding YF near
+1.5 V, with its gate on VBN, saves 0.4 ns at ss_cold and is kept. Widening it
+from 8 um to 20 um added capacitance and lost the gain.
+
+Rise range with equal units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Equal rise units give an 8 to 1 ratio of unit area between the top and bottom
+codes, against 16 to 1 in the graded first cut. With the base equal to one
+unit the lead range topped out at +1.01 V at ss_cold (comparator bench,
+schematic). A base of 0.62 unit and a reference of half a unit give +0.25 to
++1.12 V with the lead and -0.38 to +0.59 V without it at ss_cold. A base of
+half a unit put the lowest rise threshold below -0.7 V at ff_hot, out of the
+bench's sweep.
+
+1.11 Comparator pair, the version kept
+--------------------------------------
+
+The equal-unit pair of section 1.10 met the fall rows at every corner and
+under mismatch, but in the efficiency testbench at tt (schematic, run of
+21 December 2026, 02:29 UTC, on the working tree) it raised overhead_ma to
+0.828 mA against the 0.8 mA limit of the maaduct specification, and its fall
+delay was 0.5 to 0.8 ns longer. The graded pair of section 1.9 is kept, with
+the comparator testbench of section 1.10 (settling band -30 to -5 mV, IBC of
+the bias block at each corner). The kept pair then reads as follows
+(comparator testbench, schematic).
+
+==========================  =======  =======  =======
+Figure                      tt       ss_cold  ff_hot
+==========================  =======  =======  =======
+fall_step_max_mv            2.57     2.67     3.34
+fall codes below / above    8 / 6    4 / 7    8 / 8
+fall_delay_ns               1.95     2.21     1.32
+rise_delay_ns               2.49     2.53     2.32
+rise_lead_max_mv            +1189    +1100    +1370
+idle VDD18 / VDC (uA)       68 / 157 57 / 128 94 / 217
+worst_thin_v (V)            1.837    1.843    1.828
+==========================  =======  =======  =======
+
+The step at ff_hot misses the 3.3 mV row by 0.04 mV. Ten mismatch samples
+at tt gave steps of 2.50 to 2.72 mV with 6 to 10 codes below and 4 to 8
+above the band (comparator testbench, schematic), so the mismatch rows are
+met.
+
+1.12 Bias, beta multiplier
+--------------------------
+
+Start-up kick stacked both diodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-up of the beta-multiplier core passed current from the PMOS
+diode (PG) into the NMOS diode (NG) through a kick device. In the slow first
+power-up of the bias bench at tt (schematic), IBC1 reached 90% of its final
+value only at VDC = 2.97 V, because the kick path stacks the PMOS diode, the
+NMOS diode and a VBE (about 3.3 V at working current). The kick now feeds NG
+from VDC through a narrow PMOS, and the same run reaches 90% at VDC = 2.07 V
+(2.15 V at ss_cold, 1.91 V at ff_hot).
+
+IBP released at the enable edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the start-up node S clamped low in power-down, the gate that holds IBP
+off until S falls opened at the enable edge, before the kick had run. In the
+bias bench at tt (schematic) IBP reached 10% of its value 0.8 us before IBC1.
+S is now held high in power-down and the kick path is opened by a series
+enable device, so IBP follows IBC1 by 25 ns at every corner.
+
+Kick overshoot on VREF
+~~~~~~~~~~~~~~~~~~~~~~
+
+A second kick that pulled PG toward VSS (w 0.42, l 20) together with a strong
+NG kick (l 2) started the core in 0.3 us but drove IBC1 to 2.3 times its value
+and VREF to 1.32 V at tt and 1.35 V at ff_hot, with VDD18 at 1.96 V at ff_hot
+(bias bench, schematic), above the 1.95 V rating of the 1.8 V devices on VDD18.
+The PG kick was removed and the NG kick set to l 4. VREF now overshoots by
+0.7% at tt and VDD18 peaks at 1.806 V, with start-up in 0.92 us (tt), 1.24 us
+(ss_cold) and 0.69 us (ff_hot).
+
+Slow VREF and a heavy mirror gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every PMOS copy at L 15 and 2 pF on VREF, the core needed 1.4 us at
+ss_cold before current flowed (PG discharged by MN2 alone) and VREF was still
+7% low 3 us after the enable (bias bench, schematic). The sink, lead-follower
+and replica copies are now short (L 5, sink copy narrowed by 8% to match) and
+VREF has 0.5 pF, so VREF is within 0.02% 3 us after the enable at every
+corner.
+
+Bench measurements
+~~~~~~~~~~~~~~~~~~
+
+The first rising crossing of 90% of IBC1 caught the start-up overshoot and
+reported 0.29 us at tt while the current later fell back to a quarter of its
+value. The start time is now the last rising crossing before the settled
+window. Trapezoidal integration made the measured branch currents alternate by
+about 1.2% from step to step with a 5 ns step ceiling, so the bench uses Gear
+integration. A measure vector named like a node (vrefr) hid the node voltage
+v(VREFR) from later commands.
+
+Limits met on the way
+~~~~~~~~~~~~~~~~~~~~~
+
+The g5v0d10v5 models are binned only up to L = 20 um, so long weak devices are
+built from series devices. signoff refuses a deck that turns on the statistical
+models itself, so VREF mismatch can only be run through a row with samples
+(the ldo bench).
+
+Supply sensitivity and the cascoded core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without cascodes, VREF rises by 11.5 mV (1%) from VDC = 3.0 V to 3.6 V at tt
+(bias bench, schematic). About half comes from MP1 against the MP2 diode and
+half from MP3, through channel-length modulation at L = 15 um. A self-biased
+cascode (PMOS cascodes in their own wells, gate PC set 0.4 V under PG by a
+160 kohm resistor) cut this to 2.1 mV and kept every corner of the bias bench
+working, but in the ldo bench with 10 mismatch samples at tt the DC operating
+point then failed (gmin and source stepping both failed) in 4 to 6 runs, and
+the transient operating point left the bias off with VREF at 0 V, so the AC
+loop measurement found nothing. The uncascoded core converged in all 10 runs,
+so it was kept. The ldo netlist and testbench were being changed during these
+runs, so the comparison is indicative only.
+
+1.13 Power control, power-up order
+----------------------------------
+
+The first power_control testbench run with the new order (schematic, tt) released EN_HV at VDD18 of 1.65 V. The bias current appears about 2 us before VREF has settled on its capacitor, and the LDO follows VREF, so the VDD18-good comparator reads good against a low VREF. The release now also waits for a timer that starts with the LDO enable (0.8 to 1.9 us from ss_cold to ff_hot), and VDD18 was 1.78 to 1.79 V at every release in the power_control testbench at tt, ss_cold and ff_hot (schematic).
+
+A VDC guard made of a diode stack, whose hysteresis came only from a change of its bias current, dropped out when the LDO started and VDC sagged by about 0.1 V on the slow ramp (power_control testbench, tt, schematic). The LDO was enabled, discharged and enabled again once. The guard now senses a divider tap and shorts part of the divider once through, which by design lowers its threshold by a third of one VT, and the LDO is enabled exactly once during the ramp at every corner.
+
+With a PMOS pull-up of L = 20 on the guard output, the pull-up lost to leakage below about 1 V at ss_cold, the cross-coupled discharge and LDO-enable gates came up in the released state, and EN_HV rose to 0.63 V at VDC of 1.0 V (power_control testbench, ss_cold, schematic). A 1 Mohm poly pull-up keeps the guard output at VDC at any supply, and the guard outputs now force ENL low and the discharge gate high directly, which is the VDC power-on reset. The resistor alone gave the sense stage so little gain that its output sat at mid-rail for about 2 us of the slow ramp, and the gates that read it chattered (same testbench and corner), so a Schmitt trigger now squares it. No early release was counted at tt, ss_cold, ff_hot, ss_cold at 85 C or ff_hot at 3.0 V (schematic). Below about 0.8 V of VDC at ss_cold the internal nodes still sit at leakage ratios, while EN_HV, RST_N and VDD18 stay below 0.02 V.
+
+A pull-down on VDD18 through a resistor cannot make the brown-out dips, because the LDO answers with the pass device's full current and VDC, fed as a current source, collapses. The power_control testbench pulls the LDO's own reference down instead, through a second bias instance, so power_control keeps an undisturbed VREF and IBP.
+
+The brown-out filter with 0.5 pF took EN_HV back 0.82 us after VDD18 crossed 1.5 V at ff_hot (power_control testbench, schematic), under the 1 us the architecture asks for. With 0.8 pF the delay is 1.13 to 2.19 us over tt, ss_cold, ff_hot and ff_hot at 3.0 V.
+
+The bias netlist changed several times while these runs were made. The power_control figures above come from the versions on disk at the time of each run, and one pair of crossing runs (ss_cold at 85 C and ff_hot at 3.0 V) counted 6 early releases with an intermediate bias version, which did not recur with the next one.
+
+1.14 LDO, margin over load
+--------------------------
+
+Error amplifier tail headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut used a g5v0d10v5 input pair at 20 uA a side. Its gate-source
+voltage of about 1 V left the tail node at 0.19 to 0.20 V (ldo bench, tt,
+schematic), under the tail's own VDSAT of 0.27 V, so the tail was in triode
+and the pair ran in moderate inversion (gm 0.23 mS). The pair is now the
+native nfet_05v0_nvt, and the tail node sits at 0.76 V (ss_cold), 0.79 V (tt)
+and 0.82 V (ff_hot), 0.48 to 0.55 V over the tail's VDSAT (ldo bench,
+schematic). The active load keeps 0.61 V or more over its VDSAT, least at
+ff_hot and the lightest load.
+
+The first native pair, with 10 um fingers and L 2, both on bin edges of the
+native model, gave a DC operating point in the off state (VDD18 at 0 V) at
+tt and 0.05 mA. Fingers of 12 um and L 3 converged.
+
+Loop margin against load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the native pair the pair gm rose to 0.37 mS, and the first-cut
+compensation (10 kohm, 6 pF) fell to 15.7 deg at 2 mA (ldo bench, ss_cold,
+schematic). Above the nulling zero the loop gain flattens at about
+beta gm1 RZ, and at heavy load the crossover then moves up to the pole of RZ
+with the pass gate capacitance. A 5 kohm, 5 pF setting fixed heavy load but
+gave 41.7 to 44.5 deg at 0.05 mA at all three corners, because the light-load
+output pole (about 0.2 mA through the pass device) sits near 1 to 3 MHz.
+
+The fix was a smaller pass device (350 um instead of 1 mm), which raises the
+pole of RZ and the gate capacitance, with RZ 9.1 kohm and CC 9.9 pF. The
+margin is now 56.8 deg at 2 mA and 72.4 deg at 0.05 mA at ss_cold, and 60.9
+to 75.1 deg at every load from 0.05 to 2 mA at tt and ff_hot (ldo bench,
+schematic). The crossover at the lightest load is 4.0 to 4.5 MHz. The 6 MHz of
+the plan is not reached, because the comparator pairs now draw about 0.16 mA
+from VDD18 rather than the 0.5 mA that the plan assumed, and the output pole
+follows the pass current. The load step still reads 73 to 77 mV peak to peak
+at the lightest load (ldo bench, every corner, schematic).
+
+DC operating point of the AC runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The AC runs solve their own DC operating point. Several ldo bench runs
+(tt, schematic) failed gmin and source stepping, and the transient fallback
+settled with the bias core off, VREF at 0 V and VDD18 at 0 V, which gave a
+loop gain of 0.002 and no crossover. A transient operating point with a 10 us
+supply ramp and PD low also ended with the bias off. The bench now sets
+nodesets on the running state (VREF, VDD18, the enables, IBL and the two
+mirror gates of the bias core), and prints the loop figures only when the
+operating point has VDD18 between 1.7 and 1.9 V, so a wrong solve leaves the
+row unmeasured instead of passing.
+
+1.15 Drive logic set pulse
+--------------------------
+
+The set pulse of drive_logic ended when gate_off fell, which follows GATE
+through the blanking stack. Whether PH or RISE moved last decided which path
+released LEAD, and in the short case the set pulse could end while GATE was
+still rising, with the 1 um keeper holding it against the 2 um pull-down
+pair (230 ps of margin at tt). LEAD now clears from gate_n, an inverter on
+GATE itself, so the pulse lasts until GATE has crossed mid-rail, and the
+keeper is 2 um. The drive_path testbench moves RISE 0.5 ns before, with and
+0.5 ns after PH falling, and the own row drive_set_race holds the gate above
+90% of VDC in each of those pulses.
+
+1.16 Clock squarer inputs
+-------------------------
+
+The clamp nodes A1 and A2 follow the switch nodes down to -0.75 V, which put
+2.3 V and more across the 1.8 V pull-ups and low detectors at tt (2.51 V on
+XMU2 in the clock testbench with the node on its junction, schematic). Every
+device on A1 and A2 is now thick-oxide. The clock testbench drives the nodes
+from -0.75 V to VDC + 0.5 V through 5 ohm, and the worst 1.8 V device
+voltage is 1.85 V at tt (row clock_thin_oxide).
+
+1.17 Majority of the tracking windows
+-------------------------------------
+
+A tracking decision counted only 31 of its 32 flags, because the flag of the
+last window cycle was not added before the comparison. That flag is now
+counted, so a decision needs 17 of 32 and 16 is a tie. The logic testbench
+feeds exactly 16 of every 32 flags and then 17, and fails on any code move
+other than the widenings.
+
+1.18 Measurement tests
+----------------------
+
+Mutations of the measurements that the first tests let through are now
+caught: the better side taken in place of the worse one, EN_HV reassertions
+dropped, forward or reverse charge counted without its gate and node
+conditions, one cycle too many, the overhead without its external term or
+with its sign flipped, the junction times doubled or swapped, the first fall
+edge taken in place of the last, and a waveform holding nan. The efficiency
+assumed a 500 ohm load, so a run at 250 ohm printed 44.9% and one at 1 kohm
+157.4%. The load power now comes from the load current in the waveforms, and
+an efficiency above 100% is refused.
+
+1.19 Tuning logic supply current
+--------------------------------
+
+The tuning logic is cosimulated through ideal bridges, so its own VDD18
+current is missing from overhead_ma. A Yosys synthesis of the logic on
+sky130_fd_sc_hd (typical Liberty, no placement) gives 573 cells, 161 of them
+flip-flops. At 41 fJ of clock-pin energy per flip-flop and cycle from the
+typical Liberty, the flip-flops alone take about 90 uW at 13.56 MHz, or 50 uA
+from VDD18. With the clock tree and data activity about twice that is
+expected, so the estimate is 0.1 mA from VDC through the LDO. This is an
+estimate, not a simulation, and it stays open until the flow gives the power
+of the routed logic.
+
 2 Simulation time
 =================
 
-The table below gives the analysis time of the long testbenches in the first
-whole sign-off run, with eight runs in parallel on eight cores (schematic,
-xtrtol 3, 0.4 ns step ceiling).
+The first circuit's whole sign-off run took 7.5 to 8.3 s of analysis per
+carrier cycle in its long testbenches, with eight runs in parallel on eight
+cores (schematic, xtrtol 3, 0.4 ns step ceiling), and its CI run took 3025 s.
+Its timing testbench ended before RST_N was released and so timed quiet
+cycles. It now times cycles 33 to 53 after PD falls. On the first circuit at
+tt (schematic, with four to six other runs on the machine) that gave 8.84 s,
+555 time points and 2519 Newton iterations per active cycle at xtrtol 3, and
+5.68 s, 326 points and 1714 iterations at xtrtol 7.
 
-======================  ========  ===========  ==================
-Testbench and corner    Cycles    Analysis s   Seconds per cycle
-======================  ========  ===========  ==================
-efficiency, tt          about 170 1290         7.6
-efficiency, ss_cold     about 182 1374         7.5
-wake, tt                372       3071         8.3
-wake, ss_cold           372       2938         7.9
-wake, ff_hot            372       3061         8.2
-======================  ========  ===========  ==================
+The repaired macro holds more devices (a comparator pair of 139 MOSFETs, a
+power_control of 97). The efficiency testbench at tt took 1631 s of analysis
+for 148 cycles (11.0 s per cycle, schematic, six to eight runs in parallel),
+at ss_cold 2052 s and at ff_hot 1752 s. xtrtol 7 was tried on the three
+efficiency runs of the equal-unit pair: at tt only 1 of 64 window cycles
+counted as tuned, against 64 of 64 at xtrtol 3 with the same netlists,
+because the fall code never left its start value, and at ff_hot none did.
+xtrtol 7 is therefore not adopted, and the 2.5 s per cycle of the
+architecture and the 35 minutes of CI stay open (sim_time_budget,
+ci_wall_time).
 
-This is about three times the 2.5 s per cycle of the architecture. The first
-20-cycle timing run at tt took 4.4 s per cycle, but with 1 ns steps, which
-proved too coarse (section 1.2).
+3 Attempts on rows not met
+==========================
 
-The whole CI run (.ci/run on a fresh clone, eight cores) took 3025 s for the
-tests and the sign-off, and ended SIGNOFF OPEN. Its longest parts were the
-three wake runs and the ff_hot efficiency run, which stops at its 50-minute
-limit.
+The rows below are open in signoff/pending. Each attempt is listed with its
+result.
 
-3 Known misses of the first cut
-===============================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
 
-The comparator pair misses its intended threshold ranges (comparator
-testbench, tt, schematic). The fall range is about -170 to +25 mV against -60
-to +20 mV, because the array runs at 80 uA for speed and is not in weak
-inversion. With the lead applied the rise threshold reaches only +0.39 to
-+0.60 V against +0.3 to +1.1 V, because the gate bias of the thick-oxide
-inputs is limited by VDD18. Without the lead it is -0.25 to -0.05 V against
--0.4 to +0.4 V. The fall delay is 1.75 ns at tt against 1 to 1.5 ns.
+   * - Row
+     - Attempt
+     - What was tried and its result
+   * - efficiency_window_vdc
+     - 1
+     - The transmitter loop of the testbench gained a proportional part,
+       held with the integral part at the freeze. VDC still moved by 2.4%
+       (tt), 3.8% (ss_cold) and 2.2% (ff_hot) across the window, because
+       the fall codes still climb in it (section 4).
+   * - fall_step_at_settling
+     - 1
+     - Graded fall array (section 1.9): 2.57 to 3.34 mV, 3.34 mV at ff_hot.
+   * - fall_step_at_settling
+     - 2
+     - Equal units (section 1.10): 2.97 to 3.15 mV and every sample met,
+       but overhead_ma at tt rose to 0.828 mA (section 1.11).
 
-drive_logic holds 72 transistors against about 60, and the macro about 490
-against 450. Gate drive is 0.87 mW at ff_hot (drive_path testbench,
-schematic), over the 0.8 mW budget, which is set at 3.3 V.
+4 Known misses
+==============
 
-The bias core is a delta-VBE over R current reference held by a servo
-amplifier, not the MOS beta multiplier of the architecture. The stack of two
-thick-oxide gate-source voltages and one VBE does not fit in 3.0 V at ss_cold.
-Its start-up is shown by the bias testbench (1.84 us at tt, schematic).
+The fall search ends at its first step at every corner. At the safe rise
+code the rise comparator's threshold without the lead is about -0.5 V, and
+with the turn-off at its earliest the node sits on the drain junction at only
+a little below that, so the turn-off sampler reads late and the search stops
+at fall code 1. The rise steps then run, and tracking raises the fall code by
+one step per 35-cycle window. In the efficiency window the switch still turns
+off about 13 ns early (junction_off_ns 12.4 to 13.6), which costs efficiency
+(76.2% at tt, 77.6% at ss_cold, 74.4% at ff_hot in the runs of section 2).
+The threshold without the lead at the lowest rise code must move up to about
+-0.3 V.
+
+The rise comparator delay (2.3 to 2.5 ns) takes the whole 2.5 ns turn-on
+budget, so the rise output fires with the node at about -0.4 V (figure
+rise_offset_mv) and the switch turns on about 1.5 ns late.
+
+VLEAD follows a VBE and moves from 0.77 V (ss_cold) to 0.60 V (ff_hot), and
+the bias block draws 63 uA at ff_hot against about 50 uA.
+
+drive_logic holds 75 transistors against about 60. Gate drive is 0.87 mW at
+ff_hot (drive_path testbench, schematic), over the 0.8 mW budget, which is
+set at 3.3 V.
 
 The tuning logic is instanced beside maaduct_control inside maaduct rather
 than in it, so that the safe-state testbench can hold the codes without a

@@ -143,9 +143,11 @@ the fix is not complete, the item is open in signoff/pending.
    * - S3
      - Fall trim steps of 4 to 5.7 mV where the codes settle.
      - major
-     - Units, reference and base proportioned for the settling band.
+     - Units, reference and base proportioned for the settling band. The
+       kept array is graded, and its step at ff_hot is 3.34 mV. An array of
+       equal units met the rows but broke the overhead limit.
      - comparator testbench with 10 mismatch samples, rows
-       fall_step_at_settling, fall_range_below and fall_range_above.
+       fall_step_at_settling (open), fall_range_below and fall_range_above.
    * - S4
      - Rise threshold capped near +0.6 V.
      - major

@@ -184,22 +184,15 @@ def test_junction_time_before_and_after():
     assert off_ns == pytest.approx(5.0, abs=0.05)
 
 
-def test_side_cycles_count_the_window_only():
-    time = grid(9)
-    phase = (time / PERIOD) % 1.0
-    node = np.where((phase > 0.25) & (phase < 0.75), -0.05, 3.3)
-    cycles = rectifier.side_cycles(time, node, 3.3, PERIOD, 5 * PERIOD)
-    assert len(cycles) == 4
-    assert cycles[-1][1] == pytest.approx(5.75 * PERIOD, rel=1e-3)
-
-
-def test_side_cycles_follow_the_node():
-    time = grid(6)
+@pytest.mark.parametrize("run_cycles", [6, 9])
+def test_side_cycles_follow_the_node_within_the_window(run_cycles):
+    time = grid(run_cycles)
     phase = (time / PERIOD) % 1.0
     node = np.where((phase > 0.25) & (phase < 0.75), -0.05, 3.3)
     cycles = rectifier.side_cycles(time, node, 3.3, PERIOD, 5 * PERIOD)
     assert len(cycles) == 4
     assert cycles[0][0] == pytest.approx(1.75 * PERIOD, rel=1e-3)
+    assert cycles[-1][1] == pytest.approx(5.75 * PERIOD, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -448,32 +441,27 @@ def test_powerup_known_answer(tmp_path):
     assert found["vdd18_min_v"] == pytest.approx(-0.05, abs=1e-6)
 
 
-def test_powerup_ignores_a_gate_below_the_switch_threshold(tmp_path):
-    path = powerup_run(tmp_path / "waves.txt")
+def set_column(path, name, start, stop, value):
+    """Holds one column of a table at a value from start to stop."""
     lines = path.read_text().splitlines()
-    header = lines[0].split()
-    gate = header.index("v(xrect.g1)")
+    column = lines[0].split().index(name)
     rows = []
     for line in lines[1:]:
         values = line.split()
-        if 0.5 * PERIOD <= float(values[0]) < 3 * PERIOD:
-            values[gate] = "0.4"
+        if start <= float(values[0]) < stop:
+            values[column] = str(value)
         rows.append(" ".join(values))
     path.write_text("\n".join([lines[0]] + rows) + "\n")
+    return path
+
+
+def test_powerup_ignores_a_gate_below_the_switch_threshold(tmp_path):
+    path = set_column(powerup_run(tmp_path / "waves.txt"), "v(xrect.g1)", 0.5 * PERIOD, 3 * PERIOD, 0.4)
     assert powerup.figures(path, 5, 20)["pulses_before_release"] == 0
 
 
 def test_powerup_ignores_an_enable_below_the_device_threshold(tmp_path):
-    path = powerup_run(tmp_path / "waves.txt")
-    lines = path.read_text().splitlines()
-    enable = lines[0].split().index("v(en_hv)")
-    rows = []
-    for line in lines[1:]:
-        values = line.split()
-        if 0.5 * PERIOD <= float(values[0]) < 1.5 * PERIOD:
-            values[enable] = "0.6"
-        rows.append(" ".join(values))
-    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    path = set_column(powerup_run(tmp_path / "waves.txt"), "v(en_hv)", 0.5 * PERIOD, 1.5 * PERIOD, 0.6)
     assert powerup.figures(path, 5, 20)["early_releases"] == 0
 
 

@@ -67,6 +67,11 @@ every configuration in signoff/):
 
     make test
 
+Records outside CI are make targets: `make timing` (cost of the active cycles
+at tt), `make corners` (the block testbenches at every corner) and
+`make powerup-pd-high` (the first power-up with PD high at ss_cold and
+ff_hot).
+
 ## 3 Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with NumPy
