@@ -20,7 +20,9 @@ offset are compensated together. The technique follows chapter 4 of
                         |        v
           RC1/FC1 codes  tuning_logic (d_cosim) <-- CLK -- clock_squarer <-- AC1, AC2
                                  ^ RST_N
- PD ---> power_control --------- +--> ENB --> bias --> ldo --> VDD18 (200 pF MIM)
+ PD ---> power_control --------- +--> ENB --> bias
+                  |  ENL --> ldo --> VDD18 (200 pF MIM)
+                  +  EN_HV --> gate drivers and comparator pairs
 ```
 
 Side 2 mirrors side 1 on AC2.
@@ -76,7 +78,7 @@ ff_hot).
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with NumPy
 and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command
-of this workplace. Only a last line of SIGNOFF PASS from `signoff run` is signed
+of this workplace, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
@@ -87,7 +89,7 @@ signoff/pending.
 | netlist/   | One SPICE subcircuit per leaf block, the top levels, the logic cosimulation |
 | rtl/       | The tuning logic in SystemVerilog and its d_cosim wrapper     |
 | benches/   | ngspice testbenches and the shared inductive link             |
-| measure/   | Efficiency, reverse-charge, wake and timing measurements      |
-| tests/     | Unit tests of the measurements, the logic reset test, planted faults |
+| measure/   | Efficiency, reverse-charge, wake, power-up, device-stress and timing measurements |
+| tests/     | Unit tests of the measurements, the logic testbench, planted faults |
 | signoff/   | Sign-off configuration, the locked limits and the open items  |
 | doc/       | Review record and design notes                                |
