@@ -577,6 +577,13 @@ xtrtol 7 is therefore not adopted, and the 2.5 s per cycle of the
 architecture and the 35 minutes of CI stay open (sim_time_budget,
 ci_wall_time).
 
+The CI run on a clean clone of commit 28bc5fe started at 03:00 UTC. Its
+safe-state testbenches stopped at their 30-minute limit under eight parallel
+runs, and its wake testbenches were still running after 76 minutes. The time
+limits are now 70 minutes for efficiency, 110 for wake, 60 for safe state
+and 75 for power-up, and a whole CI run is expected to take about 90 minutes
+on eight cores.
+
 3 Attempts on rows not met
 ==========================
 

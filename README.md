@@ -27,36 +27,36 @@ offset are compensated together. The technique follows chapter 4 of
 
 Side 2 mirrors side 1 on AC2.
 
-## 1 Results at typical
+## 1 Results
 
-The figures below were taken on the schematic (no layout is extracted yet) in
-the sign-off run `signoff run signoff/maaduct.toml` at the typical corner
-(tt, 3.3 V, 27 C). The wake figures were computed by the wake measurement
-from the waveforms of that run, because its load-step window ended exactly at
-the end of the run and the measurement refused it. The window now ends one
-cycle earlier. The limits are those of the maaduct specification.
+The figures below come from the sign-off run that `.ci/run` made on a clean
+clone of commit 28bc5fe on 21 December 2026, on the schematic, because no
+layout is extracted yet. Each cell is the worst value at that corner over its
+loads and samples. The limits are those of the maaduct specification, and
+rows marked own are the project's own.
 
-| Figure                                  | Limit         | tt                | Testbench   |
-|-----------------------------------------|---------------|-------------------|-------------|
-| Tuned cycles with one pulse per switch  | 64 of 64      | 64                | efficiency  |
-| Efficiency after tuning                 | 70% min       | 87.3%             | efficiency  |
-| Reverse charge per cycle                | 3% max        | 0%                | efficiency  |
-| Rise threshold after trim               | reported      | +61 mV            | efficiency  |
-| Fall threshold after trim               | reported      | -25 mV            | efficiency  |
-| Active overhead from VDC                | 0.8 mA max    | 0.363 mA          | efficiency  |
-| VDD18 error 300 cycles after PD falls   | 2% max        | 0.56%             | wake        |
-| Reverse charge 300 cycles after PD      | 3% max        | 0%                | wake        |
-| VDD18 peak-to-peak in the load step     | 150 mV max    | 104 mV            | wake        |
-| LDO phase margin, 0.05 / 0.5 mA         | 45 deg min    | 57.2 / 57.6 deg   | ldo         |
-| VDD18 error with mismatch (10 samples)  | 2% max        | 1.11%             | ldo         |
-| Bias start-up                           | 5 us max      | 1.84 us           | bias        |
-| Power-down current at 85 C              | 5 uA max      | 0.065 uA          | powerdown   |
-| Safe-state cycles with one pulse        | 100 of 100    | 100               | safe_state  |
+| Figure | Limit | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|---|
+| Tuned cycles with one pulse per switch | 64 of 64 min | 64 | 64 | 64 | efficiency |
+| Efficiency after tuning | 70% min | 76.2% | 77.6% | 74.4% | efficiency |
+| Reverse charge per cycle | 3% max | 0.0% | 0.0% | 0.0% | efficiency |
+| Active overhead from VDC (row at tt) | 0.8 mA max | 0.723 mA | 0.631 mA | 0.923 mA | efficiency |
+| VDC error across the efficiency window | 1% max (own) | 2.4% | 3.8% | 2.2% | efficiency |
+| LDO phase margin, 0.05 and 0.5 mA | 45 deg min | 69.6 deg | 66.3 deg | 73.2 deg | ldo |
+| VDD18 error, 10 samples at tt | 2% max | 0.83% | not run | not run | ldo |
+| Bias start-up | 5 us max | 0.92 us | 1.24 us | 0.69 us | bias |
+| Power-down current at 85 C | 5 uA max | 0.066 uA | 0.027 uA | 0.166 uA | powerdown |
+| Cycles with one pulse after power-up from zero, PD low | 30 of 30 min (own) | 30 | 30 | 30 | powerup |
+| VDD18 at the first release | 1.71 V min (own) | 1.812 V | 1.799 V | 1.823 V | powerup |
+| Lowest VDD18 during power-up | -0.1 V min (own) | -0.013 V | -0.021 V | -0.005 V | powerup |
 
-The efficiency window starts one cycle after acquisition ends (93 cycles
-after PD falls at tt) and holds the first widening. The figures at ss_cold and
-ff_hot, and every open item, are printed by the same run. Items not met or
-not built yet are listed in signoff/pending.
+The wake and safe-state testbenches of that run are not in the table. The
+safe-state runs stopped at their 30-minute limit, which is now 60 minutes,
+and the wake runs had not finished when this table was written, so those rows
+were not seen met on the repaired circuit in this session. The efficiency
+window starts one cycle after acquisition ends and holds the first widening.
+The open items are listed in signoff/pending, and the design notes record
+the attempts on the rows that are not met.
 
 ## 2 Use
 
