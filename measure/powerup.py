@@ -11,7 +11,6 @@ from . import rectifier
 from .waves import MeasureError, crossings, read_table, report
 
 COLUMNS = ["v(ac1)", "v(ac2)", "v(vdc)", "v(vdd18)", "v(xrect.g1)", "v(xrect.g2)", "v(rst_n)", "v(en_hv)", "v(pd)"]
-GOOD_V = 1.71
 SWITCH_ON_V = 1.0
 
 
@@ -33,7 +32,7 @@ def early_releases(time, wave):
     """Rising edges of EN_HV or RST_N at which VDD18 is not yet good."""
     edges = np.concatenate((enable_edges(time, wave),
                             crossings(time, wave["v(rst_n)"], rectifier.LOGIC_HIGH, rising=True)))
-    return int(np.sum(np.interp(edges, time, wave["v(vdd18)"]) < GOOD_V))
+    return int(np.sum(np.interp(edges, time, wave["v(vdd18)"]) < rectifier.VDD18_GOOD_V))
 
 
 def pd_falling(time, wave):

@@ -13,7 +13,6 @@ from .waves import MeasureError, crossings, mean, read_table, report
 COLUMNS = ["v(ac1)", "v(ac2)", "i(vpin1)", "i(vpin2)", "v(vdc)", "v(vdd18)", "v(xrect.g1)", "v(xrect.g2)",
            "v(rst_n)", "v(en_hv)", "i(vsense1)", "i(vsense2)"]
 NOMINAL_V = 1.8
-GOOD_V = 1.71
 
 
 def vdd18_error_pct(time, vdd18, cycles):
@@ -40,7 +39,7 @@ def reset_events(time, signal, level):
 
 def wake_supply(time, vdd18, vdc, pd_time):
     """Lowest VDC from PD falling until VDD18 is first good, and the time VDD18 gets there."""
-    good = crossings(time, vdd18, GOOD_V, rising=True)
+    good = crossings(time, vdd18, rectifier.VDD18_GOOD_V, rising=True)
     good = good[good > pd_time]
     if good.size == 0:
         raise MeasureError("VDD18 never becomes good after PD falls")
