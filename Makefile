@@ -8,7 +8,7 @@ IVERILOG  ?= iverilog
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/tuning_logic.sv rtl/tuning_logic_cosim.sv
 
-.PHONY: all rtl logic-reset test signoff efficiency timing corners powerup-pd-high clean
+.PHONY: all rtl logic-reset test signoff efficiency timing corners mismatch powerup-pd-high clean
 
 all: rtl
 
@@ -34,12 +34,27 @@ logic-reset: build/logic/tuning_reset.vvp
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: rtl
-	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+# The configurations run side by side, so the drawn pair's short runs do not
+# add to the wall time of the whole-macro runs. Each log is printed whole.
+RUN_CONFIGS = status=0; pids=""; mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & \
+	  pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$${entry\#*:}.toml"; \
+	  cat build/logs/$${entry\#*:}.log; \
+	done; \
+	exit $$status
 
-signoff: rtl
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+test: rtl layout
+	$(PYTHON) -m pytest -q tests
+	$(RUN_CONFIGS)
+
+signoff: rtl layout
+	$(RUN_CONFIGS)
 
 # Main job: the efficiency testbench at the typical corner
 efficiency: rtl
@@ -59,9 +74,50 @@ corners: rtl
 	  done; \
 	done
 
+# Efficiency and reverse charge under mismatch, 5 fixed-seed samples at tt
+mismatch: rtl
+	$(SIGNOFF) sim -j 6 sweeps/mismatch.toml efficiency --corner tt --out build/work/mismatch
+
 # First power-up with PD high at the corners that CI leaves out
 powerup-pd-high: rtl
 	$(SIGNOFF) sim signoff/maaduct.toml powerup --corner ss_cold,ff_hot --at pd_cycles=60
 
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGIC     ?= magic
+MAGICRC   ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+# Comparator pair from the kit's generators, into build/layout
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_pair.tcl < /dev/null
+
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossings outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: crossings
+
+CROSSING_BENCHES := comparator fall_reach clock drive_path bias ldo power_control powerdown
+CROSSING_RUNS    := build/work/crossings
+CROSSING_SIM     := $(SIGNOFF) sim -j 2 --samples 0
+
+# Slow and fast at 85 C and 3.0 V, then passives against transistors. Every
+# run goes ahead after a miss, and the target fails at the end if any missed.
+crossings: rtl
+	status=0; \
+	$(CROSSING_SIM) signoff/maaduct.toml $(CROSSING_BENCHES) --corner ss_cold --at temp=85 \
+	  --out $(CROSSING_RUNS)/ss_hot_3v0 || status=1; \
+	$(CROSSING_SIM) signoff/maaduct.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 \
+	  --out $(CROSSING_RUNS)/ff_hot_3v0 || status=1; \
+	$(CROSSING_SIM) sweeps/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc \
+	  --out $(CROSSING_RUNS)/ss_cold_low_rc || status=1; \
+	$(CROSSING_SIM) sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_hot_high_rc \
+	  --out $(CROSSING_RUNS)/ff_hot_high_rc || status=1; \
+	exit $$status

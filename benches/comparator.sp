@@ -138,7 +138,7 @@ VLD     LEAD   0      PWL(0n 0 19320n 0 19320.2n 1.8 20031.2n 1.8 20031.4n 0)
 
 XDUT    AC VLEAD IBC LEAD RC1 RC2 RC3 RC4 RC5 RC6 RC7
 +       FC1 FC2 FC3 FC4 FC5 FC6 FC7 FC8 FC9 FC10 FC11 FC12 FC13 FC14 FC15 FC16
-+       FC17 FC18 FC19 FC20 FC21 FC22 FC23 RISE FALL EN_HV VDCP VDDP 0 comparator_pair
++       FC17 FC18 FC19 FC20 FC21 FC22 FC23 RISE FALL EN_HV VDCP VDDP 0 0 comparator_pair
 
 * drive_logic input 5 fF plus 20 fF of wire (estimate)
 CRISE   RISE   0      25f

@@ -40,10 +40,10 @@ VO     VOUT   VDD18  0
 * lightest draw on VDD18
 RAC    VDC    AC     1k
 XCMP1  AC VLEAD IBC1 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RISE1 FALL1 EN_HV VDC VDD18 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RISE1 FALL1 EN_HV VDC VDD18 0 0
 + comparator_pair
 XCMP2  AC VLEAD IBC2 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RISE2 FALL2 EN_HV VDC VDD18 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RISE2 FALL2 EN_HV VDC VDD18 0 0
 + comparator_pair
 CRISE1 RISE1  0      25f
 CFALL1 FALL1  0      25f

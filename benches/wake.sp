@@ -16,8 +16,8 @@ wake bench
 .param amplitude0 = {2.5 * vdd / 3.3}
 .param tpd        = {10 * period}
 .param tfreeze    = {310 * period}
-.param tstep      = {330 * period}
-.param tstop      = {372 * period}
+.param tstep      = {250 * period}
+.param tstop      = {327 * period}
 
 .include macro_fixture.spice
 
@@ -26,7 +26,9 @@ Vfreeze FREEZE 0 pwl(0 0 {tfreeze} 0 {tfreeze + 1n} 1)
 
 * VDD18 external load, 0.05 mA at 1.8 V in a resistor, and one pulse of 0.45 mA
 * more with 5 ns edges. A resistor and not a current source carries the base
-* load, because a source would pull the unpowered rail below VSS.
+* load, because a source would pull the unpowered rail below VSS. The pulse
+* comes in tracking, after the worst-case acquisition, and ends 40 cycles
+* before the wake window, so the run stops when that window closes.
 Rext   VDD18 0 36k
 Istep  VDD18 0 pwl(0 0 {tstep} 0 {tstep + 5n} 450u {tstep + 1.5u} 450u
 + {tstep + 1.5u + 5n} 0)

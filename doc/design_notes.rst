@@ -554,6 +554,71 @@ expected, so the estimate is 0.1 mA from VDC through the LDO. This is an
 estimate, not a simulation, and it stays open until the flow gives the power
 of the routed logic.
 
+1.20 Fall search ended at its first step
+---------------------------------------
+
+In the efficiency testbench at tt (schematic) the fall search ended at fall
+code 1 on both sides, and turn-off stayed about 13 ns early through the
+window. A run of the first 80 cycles with the drive logic's internal nodes
+saved showed the cause. At the safe rise code the rise comparator fired so
+late that the switch turned on with its node already at -0.40 V and near the
+end of conduction, so the minimum pulse ended with only 1.2 to 3.7 mA flowing.
+The node then reached only -0.08 to -0.21 V, the turn-off flag read late at
+the first search step, and the search ended. Once the rise steps moved
+turn-on earlier, 17 mA was still flowing at turn-off, but only the majority
+of 32 could move the fall code, one step per 35-cycle window.
+
+The acquisition now steps both codes after the fall search, the rise code
+while the turn-on flag says late and the fall code while the turn-off flag
+says early, and it ends at the first step at which neither asks for a move.
+The rise code settles at its first quiet turn-on flag, so a stray late
+reading cannot push it on (third review round, T1). The worst case is still
+128 cycles. With this logic alone the fall code climbed to 24 at tt, yet
+turn-off stayed 11 ns early (efficiency 78.7%, efficiency testbench, tt,
+schematic, run of 21 December 2026 from the working tree), which led to
+section 1.21.
+
+1.21 Fall decisions cut short by the clamp gate
+-----------------------------------------------
+
+The fall output went inactive with the node at -50 mV even at fall code 24,
+whose static threshold is +18 mV. A block testbench of one carrier cycle
+(node onto its junction at -0.66 V, then the switch at -80 mV, then a ramp to
++60 mV at 7 mV/ns) gave decisions at -41, -56 and -62 mV for fall codes 24,
+12 and 1 at tt, and -49 to -63 mV at ff_hot, against static thresholds of
++18, -21 and -77 mV (schematic). The clamp gate VCL, a diode node at 5 uA,
+was dragged down by the clamp devices while AC sat on the junction
+(2.44 V to 1.02 V) and took about 10 ns to recover, and the fall decision came
+while it was still low. With the decision compressed under -40 mV, no fall
+code could hold the switch on up to the current zero.
+
+VCL now has 1 pF of MIM. The same testbench (now benches/fall_reach.sp) gives
+-52 and +36 mV at fall codes 1 and 24 at tt, -41 and +40 mV at ss_cold and
+-63 and +44 mV at ff_hot (schematic), and the new rows fall_reach_late and
+fall_reach_early hold these ends. Without the capacitor the late row reads
+-40.2 mV at tt and fails. A capacitor on the cascode gates as well (VCPR and
+VCPF) was tried and not kept, because it moved the decisions less than VCL
+alone did.
+
+The comparator testbench's fall delay rose from 1.3 to 2.2 ns to 4.1 to
+4.25 ns with the capacitor, because its delay ramp also follows a dive of the
+node from 2 V, and the bounce had been ending that decision early. The
+earlier figure was therefore not the comparator's delay at a 5 mV/ns ramp.
+
+1.22 Rise comparator at its lowest codes
+----------------------------------------
+
+A step of the node onto the junction without the lead, at rise code 1 and
+tt, fired the rise output after 17 ns (-0.65 V) and 39 ns (-0.45 V), and
+not at all at -0.35 V. At codes 2 and 3 the delay at -0.65 V was 6.9 and
+5.1 ns (block testbench, schematic). The units carry only about 20 uA at the
+trip point in strong inversion, and the unit gate reference sags by about
+0.1 V through the unit gate capacitance as the node dives, then recovers with
+a time constant near 90 ns. This is why turn-on at the safe code comes near
+the end of conduction (section 1.20). A 1 pF capacitor on the rise cascode
+gate VCPR cut the testbench's rise delay from 2.49 to 1.97 ns at tt but
+raised the fall delay at ff_hot from 1.32 to 2.04 ns, and was not kept.
+
 2 Simulation time
 =================
 

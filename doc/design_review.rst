@@ -42,10 +42,10 @@ The findings are listed in the table below.
      - About 5 s of one core per carrier cycle made the long runs about
        445 CPU-minutes, which does not fit a CI run.
      - critical
-     - The efficiency run stops 64 cycles after acquisition ends (about 170
-       cycles in all) and wake runs 372 cycles, both from a typed passive
-       steady state with a 0.4 ns step ceiling, because 1 ns steps lost gate
-       pulses. CI runs three corners. The mismatch and crossing runs are make
+     - The efficiency run stops 64 cycles after acquisition ends (150 to
+       220 cycles in all) and wake runs 327 cycles with its load pulse in
+       tracking, both from a typed passive steady state with a 0.4 ns step
+       ceiling, because 1 ns steps lost gate pulses. CI runs three corners. The mismatch and crossing runs are make
        targets outside CI.
      - timing testbench (make timing), which times active cycles after the
        release, and the CI wall time, both recorded in the design notes. The
@@ -227,3 +227,54 @@ the fix is not complete, the item is open in signoff/pending.
        line widths belong to the layout.
      - wake testbench, figure sense_passive_ma. The layout items are open
        (comparator_pair_layout).
+
+3 Third round, tuning acquisition
+=================================
+
+The joint acquisition steps of section 1.20 of the design notes change the
+tuning algorithm of the plan, so the change was given the same independent
+review, run apart from its design. The review worked the logic with its
+testbench, mutants of the logic and a cycle-level model of the switch node
+written for the review (not a circuit result). The findings are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With both codes stepping, the turn-on flag is read at every step
+       until the fall code is done. One stray late reading after the rise
+       code had settled moved it a step further, and in the review's
+       model that left 4.8% reverse charge in the window that follows
+       acquisition. Under flag scatter 15 of 300 model runs ended above 3%.
+     - major
+     - The rise code settles at its first quiet turn-on flag and takes no
+       further acquisition step. With that fix the model gave 0 of 300
+       runs above 3% with the same scatter.
+     - logic testbench, row logic_joint_steps (stray late reading after
+       the rise code settled).
+   * - T2
+     - The first logic check of the change missed the rise code stepping
+       alone in the joint phase, both ends of range and the length of
+       acquisition, so mutants that hang at the safe codes passed.
+     - major
+     - Checks of the rise code alone, late held to rise code 8, early held
+       to fall code 24, and 50 runs of random flags that must reach
+       tracking within 128 cycles with every code in range.
+     - logic testbench, row logic_joint_steps.
+   * - T3
+     - The plan's sequence and wake table still describe a fall search
+       followed by rise steps alone, and leave out the three cycles of the
+       reset synchronizer. The worst case is 128 cycles of acquisition, so
+       acquisition ends by cycle 181 after PD falls and the first widening
+       is corrected by cycle 216.
+     - minor
+     - The design notes and the README describe the joint steps. The
+       worst case fits the 300-cycle wake row with 84 cycles to spare.
+     - wake testbench, rows wake_vdd18 and wake_reverse_charge.

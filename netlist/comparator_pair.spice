@@ -5,7 +5,7 @@
 .subckt comparator_pair AC VLEAD IBC LEAD RC1 RC2 RC3 RC4 RC5 RC6 RC7
 + FC1 FC2 FC3 FC4 FC5 FC6 FC7 FC8 FC9 FC10 FC11 FC12
 + FC13 FC14 FC15 FC16 FC17 FC18 FC19 FC20 FC21 FC22 FC23
-+ RISE FALL EN_HV VDC VDD18 VSS
++ RISE FALL EN_HV VDC VDD18 VSS VSSF
 
 * ----------------------------------------------------------------------------
 * Bias from IBC and enable
@@ -30,6 +30,7 @@ XMPCX    VCPR   EN_HV  VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=2      l=0.
 XMPLB    VCL    IBC    VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=5      l=2    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58    $ half unit, 5 uA
 XMNLD    VCL    VCL    NLR    NLR    sky130_fd_pr__nfet_g5v0d10v5  w=4      l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58     $ replica of the follower clamps, body on source
 XMPLR    VSS    VCPF   NLR    NLR    sky130_fd_pr__pfet_g5v0d10v5  w=3.7    l=1    nf=1  ad=1.073   as=1.073   pd=7.98    ps=7.98     $ fall cascode replica at its trip density
+XCL      VCL    VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pF, holds the clamp gate while AC is on the junction
 XMNLX    VCL    ENB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1      l=0.5  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ clamps off while disabled
 
 * thin-oxide bias, 10 uA each
@@ -43,9 +44,9 @@ XMPBP    VBP    VBP    VDD18  VDD18  sky130_fd_pr__pfet_01v8       w=4      l=1 
 * Fall comparator
 * ----------------------------------------------------------------------------
 
-* reference
+* reference, returned to the switch source by its own line (VSSF)
 XMRFP    VGF    IBC    VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=20     l=2    nf=2  ad=2.9     as=5.8     pd=20.58   ps=41.16    $ 20 uA, lower VGF impedance
-XMFR     DFR    VGF    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=42.9   l=2    nf=2  ad=6.22    as=12.441  pd=43.48   ps=86.96    $ threshold zero near code 21 at tt
+XMFR     DFR    VGF    VSSF   VSS    sky130_fd_pr__nfet_g5v0d10v5  w=42.9   l=2    nf=2  ad=6.22    as=12.441  pd=43.48   ps=86.96    $ threshold zero near code 21 at tt
 XMFRS    VGF    VDD18  DFR    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=10.725 l=0.5  nf=1  ad=3.11    as=3.11    pd=22.03   ps=22.03    $ gives XMFR the drain voltage of the units
 XMFRX    VGF    ENB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1      l=0.5  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ VGF held low while disabled
 XCF      VGF    VSS    sky130_fd_pr__cap_mim_m3_1 w=40 l=40                  $ 3.2 pF against the gate charge of the units

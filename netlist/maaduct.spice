@@ -45,14 +45,14 @@ Xclock   AC1 AC2 VDD18 VSS CLK PH1 PH2 clock_squarer
 Xcompare1 SENSE1 VLEAD IBC1 LEAD1 RC1_1 RC1_2 RC1_3 RC1_4 RC1_5 RC1_6 RC1_7 FC1_1
 + FC1_2 FC1_3 FC1_4 FC1_5 FC1_6 FC1_7 FC1_8 FC1_9 FC1_10 FC1_11 FC1_12 FC1_13
 + FC1_14 FC1_15 FC1_16 FC1_17 FC1_18 FC1_19 FC1_20 FC1_21 FC1_22 FC1_23 RISE1
-+ FALL1 EN_HV VDC VDD18 VSS comparator_pair
++ FALL1 EN_HV VDC VDD18 VSS VSS comparator_pair
 Xdrive1  RISE1 FALL1 PH1 RST_N VDD18 VSS GATE1 LEAD1 EARLY1 LATE1 drive_logic
 
 * Side 2
 Xcompare2 SENSE2 VLEAD IBC2 LEAD2 RC2_1 RC2_2 RC2_3 RC2_4 RC2_5 RC2_6 RC2_7 FC2_1
 + FC2_2 FC2_3 FC2_4 FC2_5 FC2_6 FC2_7 FC2_8 FC2_9 FC2_10 FC2_11 FC2_12 FC2_13
 + FC2_14 FC2_15 FC2_16 FC2_17 FC2_18 FC2_19 FC2_20 FC2_21 FC2_22 FC2_23 RISE2
-+ FALL2 EN_HV VDC VDD18 VSS comparator_pair
++ FALL2 EN_HV VDC VDD18 VSS VSS comparator_pair
 Xdrive2  RISE2 FALL2 PH2 RST_N VDD18 VSS GATE2 LEAD2 EARLY2 LATE2 drive_logic
 
 * Wire load estimates
