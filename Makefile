@@ -89,11 +89,15 @@ powerup-pd-high: rtl
 MAGIC     ?= magic
 MAGICRC   ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-figure
 
 # Comparator pair from the kit's generators, into build/layout
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/comparator_pair.tcl < /dev/null
+
+# Picture of the pair for the documents, doc/figures/comparator_pair_layout.png
+layout-figure: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/comparator_pair.gds doc/figures/comparator_pair_layout.png
 
 clean:
 	rm -rf build

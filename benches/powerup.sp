@@ -15,7 +15,7 @@ power-up bench
 .param period    = {1 / 13.56e6}
 .param pd_cycles = 0
 .param tpd       = {pd_cycles * period}
-.param tstop     = {(pd_cycles + 170) * period}
+.param tstop     = {(pd_cycles + 200) * period}
 
 * ----------------------------------------------------------------------------
 * Link and macro
@@ -58,11 +58,18 @@ Rtrim2 TRIM2 VDC 1k
 * VDD18 external load
 Rext   VDD18 0 36k
 
+* Time since RST_N was released, 1 V per us. The run stops 43 cycles after
+* the release, which covers the 10 settling and 30 window cycles that the
+* measurement takes, so tstop is only a bound.
+Brun   0 RUN_TIME I = (v(RST_N) > 0.9) ? 1u : 0
+Crun   RUN_TIME 0 1p
+
 .tran 0.1n {tstop} 0 0.4n uic
 
 .control
 * The 0.4 ns ceiling and xtrtol 3 are those of the other whole-macro benches.
 set xtrtol=3
+stop when v(RUN_TIME) > 3.17
 run
 set wr_singlescale
 set wr_vecnames

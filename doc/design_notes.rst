@@ -592,18 +592,21 @@ was dragged down by the clamp devices while AC sat on the junction
 while it was still low. With the decision compressed under -40 mV, no fall
 code could hold the switch on up to the current zero.
 
-VCL now has 1 pF of MIM. The same testbench (now benches/fall_reach.sp) gives
--52 and +36 mV at fall codes 1 and 24 at tt, -41 and +40 mV at ss_cold and
--63 and +44 mV at ff_hot (schematic), and the new rows fall_reach_late and
-fall_reach_early hold these ends. Without the capacitor the late row reads
--40.2 mV at tt and fails. A capacitor on the cascode gates as well (VCPR and
-VCPF) was tried and not kept, because it moved the decisions less than VCL
-alone did.
+A 1 pF MIM capacitor on VCL was tried. The same testbench (now
+benches/fall_reach.sp) then gave -52 and +36 mV at fall codes 1 and 24 at
+tt, -41 and +40 mV at ss_cold and -63 and +44 mV at ff_hot (schematic), and
+the new rows fall_reach_late and fall_reach_early held these ends. Without
+the capacitor the late row reads -40.2 mV at tt and fails, and it stays open
+in signoff/pending. A capacitor on the cascode gates as well (VCPR and VCPF)
+moved the decisions less than VCL alone did.
 
-The comparator testbench's fall delay rose from 1.3 to 2.2 ns to 4.1 to
-4.25 ns with the capacitor, because its delay ramp also follows a dive of the
+With the capacitor the comparator testbench's fall delay rose from 1.3 to
+2.2 ns to 4.1 to 4.25 ns, because its delay ramp also follows a dive of the
 node from 2 V, and the bounce had been ending that decision early. The
-earlier figure was therefore not the comparator's delay at a 5 mV/ns ramp.
+delay that the testbench reports is therefore shortened by the same fault.
+
+The capacitor was not kept, because of what it exposed in the whole macro
+(section 1.23).
 
 1.22 Rise comparator at its lowest codes
 ----------------------------------------
@@ -618,6 +621,24 @@ a time constant near 90 ns. This is why turn-on at the safe code comes near
 the end of conduction (section 1.20). A 1 pF capacitor on the rise cascode
 gate VCPR cut the testbench's rise delay from 2.49 to 1.97 ns at tt but
 raised the fall delay at ff_hot from 1.32 to 2.04 ns, and was not kept.
+
+1.23 Turn-off sampler at the settled rise codes
+----------------------------------------------
+
+With the clamp-gate capacitor of section 1.21 and the joint acquisition of
+section 1.20, the efficiency testbench (schematic, runs of 21 December 2026
+from the working tree) ended acquisition at fall code 24 and rise code 8 on
+both sides at tt, and gave 25.4% reverse charge at tt, 37.1% at ss_cold and
+38.0% at ff_hot, with efficiency 77.1%, 74.1% and 70.2% and VDC falling by
+17 to 29% across the window. The turn-on flag read late at every rise code,
+so the rise code went to 8, where the rise threshold without the lead is
+highest. After a late turn-off the node then did not rise past that
+threshold before the turn-off sampler closed, the turn-off flag kept reading
+early, and the fall code climbed to its end. Without the capacitor the fall
+decisions could not pass -40 mV, which had hidden this. The turn-off sampler
+must read late after a late turn-off at every rise code where acquisition
+can settle (open as turn_off_sampler), before the fall decisions are allowed
+to reach the current zero.
 
 2 Simulation time
 =================

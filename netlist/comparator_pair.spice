@@ -30,7 +30,6 @@ XMPCX    VCPR   EN_HV  VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=2      l=0.
 XMPLB    VCL    IBC    VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=5      l=2    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58    $ half unit, 5 uA
 XMNLD    VCL    VCL    NLR    NLR    sky130_fd_pr__nfet_g5v0d10v5  w=4      l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58     $ replica of the follower clamps, body on source
 XMPLR    VSS    VCPF   NLR    NLR    sky130_fd_pr__pfet_g5v0d10v5  w=3.7    l=1    nf=1  ad=1.073   as=1.073   pd=7.98    ps=7.98     $ fall cascode replica at its trip density
-XCL      VCL    VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pF, holds the clamp gate while AC is on the junction
 XMNLX    VCL    ENB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1      l=0.5  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ clamps off while disabled
 
 * thin-oxide bias, 10 uA each
