@@ -76,7 +76,7 @@ corners: rtl
 
 # Efficiency and reverse charge under mismatch, 5 fixed-seed samples at tt
 mismatch: rtl
-	$(SIGNOFF) sim -j 6 sweeps/mismatch.toml efficiency --corner tt --out build/work/mismatch
+	$(SIGNOFF) sim -j 3 sweeps/mismatch.toml efficiency --corner tt --out build/work/mismatch
 
 # First power-up with PD high at the corners that CI leaves out
 powerup-pd-high: rtl

@@ -670,6 +670,18 @@ limits are now 70 minutes for efficiency, 110 for wake, 60 for safe state
 and 75 for power-up, and a whole CI run is expected to take about 90 minutes
 on eight cores.
 
+A second .ci/run on a clean clone of commit 184b6db (21 December 2026, from
+06:08 UTC, with up to six other simulations of this work on the same eight
+cores) spent 6483 s in the sign-off's spec group. Every whole-macro row was
+met at every corner, and the run failed only because three own rows on the
+efficiency testbench gave no reason for ignoring the corner's supply, which
+the sign-off requires. Those rows now give it. The wake testbench was the
+longest run, at about 70 minutes of one core for 372 cycles, and the
+power-up with PD high, which started last, ran 230 cycles. The wake
+testbench now takes its load pulse in tracking and stops when its window
+closes (327 cycles), the power-up testbench stops 43 cycles after the
+release, and the two configurations run side by side.
+
 3 Attempts on rows not met
 ==========================
 
@@ -688,7 +700,7 @@ result.
      - The transmitter loop of the testbench gained a proportional part,
        held with the integral part at the freeze. VDC still moved by 2.4%
        (tt), 3.8% (ss_cold) and 2.2% (ff_hot) across the window, because
-       the fall codes still climb in it (section 4).
+       the codes still moved in it (section 4).
    * - fall_step_at_settling
      - 1
      - Graded fall array (section 1.9): 2.57 to 3.34 mV, 3.34 mV at ff_hot.
@@ -696,24 +708,33 @@ result.
      - 2
      - Equal units (section 1.10): 2.97 to 3.15 mV and every sample met,
        but overhead_ma at tt rose to 0.828 mA (section 1.11).
+   * - fall_reach_late
+     - 1
+     - 1 pF on the clamp gate VCL (section 1.21): +36 to +44 mV at every
+       corner, met, but the whole macro then conducted in reverse (25 to
+       38%, section 1.23), so the capacitor was withdrawn.
+   * - comparator_pair fall_delay
+     - 1
+     - Grouped rows for the drawn pair (section 6): 3.27 to 3.64 ns
+       extracted against 2.6 ns, from 5.36 to 6.25 ns in the first
+       floorplan.
 
 4 Known misses
 ==============
 
-The fall search ends at its first step at every corner. At the safe rise
-code the rise comparator's threshold without the lead is about -0.5 V, and
-with the turn-off at its earliest the node sits on the drain junction at only
-a little below that, so the turn-off sampler reads late and the search stops
-at fall code 1. The rise steps then run, and tracking raises the fall code by
-one step per 35-cycle window. In the efficiency window the switch still turns
-off about 13 ns early (junction_off_ns 12.4 to 13.6), which costs efficiency
-(76.2% at tt, 77.6% at ss_cold, 74.4% at ff_hot in the runs of section 2).
-The threshold without the lead at the lowest rise code must move up to about
--0.3 V.
+The switches still turn off about 11 to 13 ns early in the efficiency
+window. The fall comparator cannot decide later than about -40 mV after its
+node has been on the junction (section 1.21), and the fix for that exposes a
+turn-off sampler that reads early after a late turn-off at the high rise
+codes (section 1.23). Both must be mended together. Efficiency was 76.2% at
+tt, 77.6% at ss_cold and 74.4% at ff_hot in the CI runs of section 2 with the
+earlier acquisition, and 78.7% at tt with the joint steps of section 1.20.
 
 The rise comparator delay (2.3 to 2.5 ns) takes the whole 2.5 ns turn-on
 budget, so the rise output fires with the node at about -0.4 V (figure
-rise_offset_mv) and the switch turns on about 1.5 ns late.
+rise_offset_mv) and the switch turns on about 1.5 ns late. At its lowest
+codes it answers a step onto the junction only after 5 to 39 ns (section
+1.22).
 
 VLEAD follows a VBE and moves from 0.77 V (ss_cold) to 0.60 V (ff_hot), and
 the bias block draws 63 uA at ff_hot against about 50 uA.
@@ -725,3 +746,120 @@ set at 3.3 V.
 The tuning logic is instanced beside maaduct_control inside maaduct rather
 than in it, so that the safe-state testbench can hold the codes without a
 switch in the product.
+
+The whole-macro testbenches still simulate the comparator pair's schematic
+(comparator_pair_in_macro in signoff/pending). One efficiency run on the
+drawn pair at tt was started with the clamp-gate capacitor of section 1.21
+and stopped when that capacitor was withdrawn, so none has finished.
+
+Efficiency under mismatch (make mismatch, 5 samples at tt) and the runs
+with the rise code forced to each end were not run.
+
+5 Crossings
+===========
+
+Each block testbench was run once at four crossings (make crossings,
+schematic, runs of 21 December 2026 from the working tree before the
+clamp-gate capacitor of section 1.21): ss at 85 C and 3.0 V (A), ff at 85 C
+and 3.0 V (B), ss at 0 C and 3.0 V with low resistance and capacitance (C),
+and ff at 85 C and 3.6 V with high resistance and capacitance (D). The table
+below gives the rows that the testbenches print. The comparator at A was
+run again on the kept netlist, because the first run saw a trial capacitor
+on VCPR.
+
+==================================  =========  ========  ========  ========  ========
+Row (limit)                         Testbench  A         B         C         D
+==================================  =========  ========  ========  ========  ========
+comparator_thin_oxide (1.95 V)      comparator 1.839     1.830     1.843     1.828
+fall step, nominal (3.3 mV)         comparator 2.62      2.77      2.69      3.31
+clock_thin_oxide (1.95 V)           clock      1.845     1.851     1.898     1.837
+drive_set_race (90%)                drive_path 99.997    99.998    99.998    99.998
+bias_startup (5 us)                 bias       1.133     0.882     1.113     0.766
+bias_start_on_ramp (2.5 V)          bias       1.936     1.898     2.189     1.866
+ldo_phase_margin 0.05 mA (45 deg)   ldo        74.1      73.5      none      73.9
+ldo_phase_margin 0.5 mA (45 deg)    ldo        71.4      76.6      71.9      69.9
+ldo_margin_heavy 2 mA (45 deg)      ldo        63.6      71.6      64.7      60.8
+ldo_tail_headroom (0.1 V)           ldo        0.489     0.477     none      0.543
+ldo_startup_peak (1.95 V)           ldo        1.805     1.800     1.819     1.840
+order_release (1.71 V)              power_ctl  1.776     1.776     1.785     1.779
+order_vdc_drop (0.3 V)              power_ctl  0.133     0.107     0.096     0.126
+brownout_filter (1 us)              power_ctl  1.844     1.121     1.338     2.097
+powerdown_current (5 uA)            powerdown  0.027     0.138     0.027     0.166
+==================================  =========  ========  ========  ========  ========
+
+Every row measured at a crossing is met. The power_control rows on early
+releases, false resets, brown-out reset and re-release were met at every
+crossing. At C the LDO's AC operating point at 0.05 mA failed (gmin and
+source stepping), and the fallback left the regulator off, so the
+testbench printed no loop figures at that load, as it is written to do. The
+transient of the same run started the LDO (peak 1.819 V). Stability at
+0.05 mA at C is therefore not shown and stays open (crossings). The fall
+delay at C was 2.86 ns against 1.0 to 1.3 ns at the other crossings, which
+puts the turn-off path at about 4.3 ns. The comparator testbench keys its
+bias current on the supply alone, so at B it uses the ss_cold current.
+
+VDC sag (vdc_sag testbench, tt, schematic, whole macro with the logic
+cosimulated): the carrier amplitude was cut by 1.5 V for 5 us after the
+first release. VDC fell to 1.58 V and VDD18 to -0.010 V, and VDD18 stayed
+under 1.5 V for 4.42 us. RST_N and EN_HV were taken back once, by the VDC
+guard at VDC of 2.0 V (VDD18 still 1.646 V), and released once, 2.73 us
+after the carrier returned, with VDD18 at 1.830 V. All of the last 20 cycles
+had one pulse per switch, and VDC ended at 3.365 V. The run took 6.8 s of
+one core per carrier cycle. A sag that deep is taken back by the VDC guard
+before the brown-out filter acts, so the filter was not exercised here.
+
+6 Comparator pair layout
+========================
+
+The pair is drawn by layout/comparator_pair.tcl (make layout) from the
+kit's device generators, with the sizes read from the netlist when the
+script runs. The fall and rise unit arrays are common-centroid with dummies
+and a guard ring tied to VDC, the unit sources reach AC and the fall
+reference reaches VSSF by their own lines, and every port is labelled in the
+top cell. The units XMRU1 to XMRU4 are 0.5 um wide and cannot be halved, so
+they are drawn whole in the middle of the rise array. The figure
+doc/figures/comparator_pair_layout.png is made by layout/plot_layout.py
+(make layout-figure).
+
+The table below gives the drawn pair's figures (signoff run of
+signoff/comparator_pair.toml, extracted capacitance only, on the working tree
+of 21 December 2026).
+
+=============================  =========  =========
+Figure                         First      Kept
+=============================  =========  =========
+area (um2)                     107,389    85,543
+wiring capacitance (fF)        4,650      about 3,450
+fall delay, tt (ns)            5.65       3.40
+fall delay, ss_cold (ns)       6.25       3.64
+fall delay, ff_hot (ns)        5.36       3.27
+rise delay, tt (ns)            6.63       3.26
+worst 1.8 V device voltage (V) 1.84       1.92
+=============================  =========  =========
+
+DRC (Magic and the kit's KLayout deck) and LVS are clean. The fall delay
+misses its 2.6 ns share of the turn-off path (row fall_delay, open). A test
+that removed the extracted capacitance net by net showed that YF, ZF, XSF,
+FALL, VCPF, VCL and NFF set the fall delay, at about 50 ps per fF on YF, so
+the fall output group is to be drawn by hand next. The generator routes
+through a track allocator over metal channels, which is more than the short
+script of explicit routes that the plan asks for (comparator_pair_script).
+On the drawn pair, fall_reach_late reads +3.0 mV at tt and fall_reach_early
+-24.5 mV at ss_cold.
+
+The planted layout slip runs YF over the AC trunk on metal 5. It slows the
+fall comparator (2.8 ns more at tt with the clamp-gate capacitor), but
+fall_reach_early still reads -12.9 mV at ss_cold under it, inside its
+-10 mV limit, so the fault is not caught and stays listed. Joining VCL to a
+metal 5 line over the AC trunk did move that row to -8.6 mV at ss_cold, but
+its via pad broke the metal 4 spacing rule, and it was not kept.
+
+Layout failures met: a Tcl procedure named snap replaced Magic's own
+command and broke the kit's generators, so helper procedures take names that
+Magic does not use. A snaked res_high_po from the generator extracts
+4.16 um plus 0.02 um per bend shorter than its segments, so each segment is
+lengthened to match, because LVS compares resistor lengths within 1%.
+Flipping the 0.15 um inverters broke metal 3 and metal 4 spacing, because
+their diffusion columns are too close for two via stacks, so only longer
+devices are flipped. A Magic via4 painted 0.8 um square writes no cut to the
+GDS, so vias on metal 5 are painted 1.2 um square.

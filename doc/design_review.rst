@@ -96,7 +96,8 @@ The findings are listed in the table below.
        below a 1.5 V brown-out level held for more than 1 us.
      - wake testbench, row no_reset_in_step. power_control testbench, which
        dips VDD18 to 1.65 V for 2 us and to 1.3 V for 0.5 us and 3 us. The
-       VDC sag case of the whole macro is open (crossings).
+       VDC sag of the whole macro (vdc_sag testbench, run once at tt outside
+       CI) took RST_N and EN_HV back once and released them once.
    * - R8
      - Offsets after trim averaged both edges of each comparator output and
        read -0.13 V for a -20 mV threshold.
@@ -154,7 +155,8 @@ the fix is not complete, the item is open in signoff/pending.
      - VDC-fed rise references and a folded rise array with thick PMOS
        code switches.
      - comparator testbench, figure rise_lead_max_mv. The runs with the
-       rise code forced to each end are open (forced_rise_code).
+       rise code forced to each end are open (forced_rise_code), and so is
+       the turn-off sampler at the high rise codes (turn_off_sampler).
    * - S5
      - The bias core was not a beta multiplier.
      - major
@@ -225,8 +227,10 @@ the fix is not complete, the item is open in signoff/pending.
      - The comparator inputs are their own pins (SENSE1, SENSE2) of the
        control level, so a testbench reads their current. The guard ring and
        line widths belong to the layout.
-     - wake testbench, figure sense_passive_ma. The layout items are open
-       (comparator_pair_layout).
+     - wake testbench, figure sense_passive_ma. The drawn pair has its own
+       Kelvin lines and guard ring (signoff/comparator_pair.toml). The
+       whole macro does not simulate the drawn pair yet
+       (comparator_pair_in_macro).
 
 3 Third round, tuning acquisition
 =================================

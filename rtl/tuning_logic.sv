@@ -29,7 +29,7 @@ module tuning_side #(
 );
 
     localparam logic [1:0] SEARCH_FALL = 2'd0;
-    localparam logic [1:0] STEP_BOTH   = 2'd1;
+    localparam logic [1:0] STEP_RISE   = 2'd1;
     localparam logic [1:0] TRACK       = 2'd2;
 
     logic [1:0] state;
@@ -40,20 +40,15 @@ module tuning_side #(
     logic [5:0] late_votes;
     logic [8:0] widen_count;
     logic       widen_rise_next;
-    logic       rise_settled;
 
     logic fall_up, fall_down, rise_up, rise_down;
-    logic step_due, window_done, widen_due, changed, rise_done;
+    logic step_due, window_done, widen_due, changed;
     logic [5:0] early_total, late_total;
 
     // Decisions
     assign step_due    = (step_count == 3'(STEP_CYCLES - 1));
     assign window_done = (settle_count == 2'd0) && (window_count == 6'(WINDOW - 1));
     assign widen_due   = (state == TRACK) && (widen_count == 9'(WIDEN_EVERY - 1));
-
-    // The rise code settles at its first quiet turn-on flag and stays there
-    // until tracking, so one stray late reading cannot push it further.
-    assign rise_done   = rise_settled || !late || (rise_code == 4'(RISE_MAX));
 
     // The flag of the last window cycle counts, so a decision weighs all 32
     assign early_total = early_votes + 6'(early);
@@ -66,12 +61,7 @@ module tuning_side #(
         rise_down = 1'b0;
         case (state)
             SEARCH_FALL: fall_up = step_due && early && (fall_code < 5'(FALL_MAX));
-            // Each rise step moves turn-on earlier and lengthens the current at
-            // turn-off, so the fall code keeps stepping while turn-off reads early.
-            STEP_BOTH: begin
-                rise_up = step_due && !rise_done;
-                fall_up = step_due && early && (fall_code < 5'(FALL_MAX));
-            end
+            STEP_RISE:   rise_up = step_due && late  && (rise_code < 4'(RISE_MAX));
             TRACK: begin
                 if (widen_due) begin
                     fall_up = !widen_rise_next && (fall_code < 5'(FALL_MAX));
@@ -94,11 +84,10 @@ module tuning_side #(
     // Codes and phase
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= SEARCH_FALL;
-            fall_code    <= 5'd1;
-            rise_code    <= 4'd1;
-            step_count   <= 3'd0;
-            rise_settled <= 1'b0;
+            state      <= SEARCH_FALL;
+            fall_code  <= 5'd1;
+            rise_code  <= 4'd1;
+            step_count <= 3'd0;
         end else begin
             fall_code <= fall_next;
             rise_code <= rise_next;
@@ -109,13 +98,10 @@ module tuning_side #(
             case (state)
                 SEARCH_FALL:
                     if (step_due && (!early || fall_code == 5'(FALL_MAX)))
-                        state <= STEP_BOTH;
-                STEP_BOTH: begin
-                    if (step_due && rise_done)
-                        rise_settled <= 1'b1;
-                    if (step_due && rise_done && (!early || fall_code == 5'(FALL_MAX)))
+                        state <= STEP_RISE;
+                STEP_RISE:
+                    if (step_due && (!late || rise_code == 4'(RISE_MAX)))
                         state <= TRACK;
-                end
                 default: ;
             endcase
         end

@@ -69,15 +69,21 @@ every configuration in signoff/):
 
     make test
 
+The comparator pair's layout is drawn by `make layout` (build/layout), and
+its picture for the documents by `make layout-figure`.
+
 Records outside CI are make targets: `make timing` (cost of the active cycles
-at tt), `make corners` (the block testbenches at every corner) and
-`make powerup-pd-high` (the first power-up with PD high at ss_cold and
-ff_hot).
+at tt), `make corners` (the block testbenches at every corner),
+`make crossings` (the block testbenches at the four crossings of process,
+supply, temperature and passives), `make mismatch` (efficiency under
+mismatch, 5 samples at tt) and `make powerup-pd-high` (the first power-up
+with PD high at ss_cold and ff_hot). Their results are recorded in
+doc/design_notes.rst.
 
 ## 3 Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with NumPy
-and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen,
+KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command
 of this workplace, which the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
@@ -87,9 +93,11 @@ signoff/pending.
 | Folder     | Contents                                                      |
 |------------|---------------------------------------------------------------|
 | netlist/   | One SPICE subcircuit per leaf block, the top levels, the logic cosimulation |
+| layout/    | Magic Tcl generator of the comparator pair and its picture script |
 | rtl/       | The tuning logic in SystemVerilog and its d_cosim wrapper     |
 | benches/   | ngspice testbenches and the shared inductive link             |
 | measure/   | Efficiency, reverse-charge, wake, power-up, device-stress and timing measurements |
 | tests/     | Unit tests of the measurements, the logic testbench, planted faults |
-| signoff/   | Sign-off configuration, the locked limits and the open items  |
-| doc/       | Review record and design notes                                |
+| signoff/   | Sign-off configurations, the locked limits and the open items |
+| sweeps/    | Configurations of the crossings and mismatch runs outside CI  |
+| doc/       | Review record, design notes and figures                       |
