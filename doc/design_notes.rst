@@ -568,15 +568,20 @@ the first search step, and the search ended. Once the rise steps moved
 turn-on earlier, 17 mA was still flowing at turn-off, but only the majority
 of 32 could move the fall code, one step per 35-cycle window.
 
-The acquisition now steps both codes after the fall search, the rise code
-while the turn-on flag says late and the fall code while the turn-off flag
-says early, and it ends at the first step at which neither asks for a move.
-The rise code settles at its first quiet turn-on flag, so a stray late
-reading cannot push it on (third review round, T1). The worst case is still
-128 cycles. With this logic alone the fall code climbed to 24 at tt, yet
-turn-off stayed 11 ns early (efficiency 78.7%, efficiency testbench, tt,
-schematic, run of 21 December 2026 from the working tree), which led to
-section 1.21.
+An acquisition that steps both codes after the fall search was tried: the
+rise code while the turn-on flag says late and the fall code while the
+turn-off flag says early, ending at the first step at which neither asks for
+a move, with the rise code settling at its first quiet turn-on flag (third
+review round, T1). With its first form the fall code climbed to 24 at tt,
+yet turn-off stayed 11 ns early (efficiency 78.7%, efficiency testbench, tt,
+schematic, run from the working tree), which led to section 1.21. In the CI
+rehearsal on commit 3984a3f (joint steps, no clamp-gate capacitor) the
+efficiency testbench at ff_hot ended acquisition at fall code 24 and rise
+code 7 with 16.9% reverse charge against the 3% row (efficiency 77.5%),
+because the turn-off flag reads early after a late turn-off at the high rise
+codes (section 1.23). The joint steps were withdrawn, and acquisition is
+again a fall search followed by rise steps (fall_search in
+signoff/pending).
 
 1.21 Fall decisions cut short by the clamp gate
 -----------------------------------------------
@@ -682,11 +687,23 @@ testbench now takes its load pulse in tracking and stops when its window
 closes (327 cycles), the power-up testbench stops 43 cycles after the
 release, and the two configurations run side by side.
 
+The .ci/run on a clean clone of commit 32e5a91 (21 December 2026, from
+09:27 to 10:27 UTC, with nothing else running on the eight cores) took
+61 minutes in all and 3547 s in the spec group, with the comparator pair's
+configuration beside it (DRC 45 s, spec 126 s, faults 35 s). The wake
+testbench was again the longest run. Every row was met or stood under its
+pending line, except that the pending line of fall_step_at_settling had
+nothing failing under it (its rows judge the ten tt samples, all met), which
+the sign-off refuses. That line was removed afterwards, and the run was not
+repeated in the time left. The 35 minutes of the plan are still missed
+(ci_wall_time).
+
 3 Attempts on rows not met
 ==========================
 
-The rows below are open in signoff/pending. Each attempt is listed with its
-result.
+The rows and figures below are open in signoff/pending. Each attempt is
+listed with its result. The fall step at ff_hot is open as fall_step_ff_hot,
+because its row judges the tt samples only.
 
 .. list-table::
    :header-rows: 1
@@ -722,13 +739,15 @@ result.
 4 Known misses
 ==============
 
-The switches still turn off about 11 to 13 ns early in the efficiency
-window. The fall comparator cannot decide later than about -40 mV after its
-node has been on the junction (section 1.21), and the fix for that exposes a
-turn-off sampler that reads early after a late turn-off at the high rise
-codes (section 1.23). Both must be mended together. Efficiency was 76.2% at
-tt, 77.6% at ss_cold and 74.4% at ff_hot in the CI runs of section 2 with the
-earlier acquisition, and 78.7% at tt with the joint steps of section 1.20.
+The fall search ends at its first step, because at the safe rise code the
+switch turns on near the end of conduction and the turn-off flag reads late
+(section 1.20). Tracking then raises the fall code by one step per 35-cycle
+window, and the switches still turn off about 12 to 14 ns early in the
+efficiency window (junction_off_ns). Stepping both codes in acquisition
+reaches the fall code's end, but then the turn-off flag's bias toward early
+at the high rise codes (section 1.23) and the fall decisions capped near
+-40 mV (section 1.21) decide where turn-off lands, and at ff_hot that was
+past the current zero. The three must be mended together.
 
 The rise comparator delay (2.3 to 2.5 ns) takes the whole 2.5 ns turn-on
 budget, so the rise output fires with the node at about -0.4 V (figure

@@ -240,7 +240,10 @@ tuning algorithm of the plan, so the change was given the same independent
 review, run apart from its design. The review worked the logic with its
 testbench, mutants of the logic and a cycle-level model of the switch node
 written for the review (not a circuit result). The findings are listed in
-the table below.
+the table below. The joint steps were later withdrawn, because the CI
+rehearsal of commit 3984a3f gave 16.9% reverse charge at ff_hot with them
+(design notes, section 1.20), so the fixes below are kept as a record and
+are not in the logic.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +264,7 @@ the table below.
      - The rise code settles at its first quiet turn-on flag and takes no
        further acquisition step. With that fix the model gave 0 of 300
        runs above 3% with the same scatter.
-     - logic testbench, row logic_joint_steps (stray late reading after
-       the rise code settled).
+     - none, withdrawn with the joint steps.
    * - T2
      - The first logic check of the change missed the rise code stepping
        alone in the joint phase, both ends of range and the length of
@@ -271,7 +273,7 @@ the table below.
      - Checks of the rise code alone, late held to rise code 8, early held
        to fall code 24, and 50 runs of random flags that must reach
        tracking within 128 cycles with every code in range.
-     - logic testbench, row logic_joint_steps.
+     - none, withdrawn with the joint steps.
    * - T3
      - The plan's sequence and wake table still describe a fall search
        followed by rise steps alone, and leave out the three cycles of the
@@ -279,6 +281,7 @@ the table below.
        acquisition ends by cycle 181 after PD falls and the first widening
        is corrected by cycle 216.
      - minor
-     - The design notes and the README describe the joint steps. The
-       worst case fits the 300-cycle wake row with 84 cycles to spare.
-     - wake testbench, rows wake_vdd18 and wake_reverse_charge.
+     - The design notes record the joint steps and their withdrawal. The
+       worst case fitted the 300-cycle wake row with 84 cycles to spare.
+     - wake testbench, rows wake_vdd18 and wake_reverse_charge, on the
+       acquisition that is kept.

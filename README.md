@@ -30,10 +30,14 @@ Side 2 mirrors side 1 on AC2.
 ## 1 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a clean
-clone of commit 28bc5fe on 21 December 2026, on the schematic, because no
-layout is extracted yet. Each cell is the worst value at that corner over its
-loads and samples. The limits are those of the maaduct specification, and
-rows marked own are the project's own.
+clone of commit 184b6db on 21 December 2026, on the schematic. The circuit of
+that commit is the one in this tree, apart from the Kelvin port VSSF of the
+comparator pair, which changes no simulated figure. The later run on commit
+32e5a91 met every row again, with the wake load pulse moved into tracking
+and the power-up runs stopped after their window, and printed the
+efficiency and power-up figures below unchanged. Each cell is the worst
+value at that corner over its loads and samples. The limits are those of the
+maaduct specification, and rows marked own are the project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
@@ -41,22 +45,38 @@ rows marked own are the project's own.
 | Efficiency after tuning | 70% min | 76.2% | 77.6% | 74.4% | efficiency |
 | Reverse charge per cycle | 3% max | 0.0% | 0.0% | 0.0% | efficiency |
 | Active overhead from VDC (row at tt) | 0.8 mA max | 0.723 mA | 0.631 mA | 0.923 mA | efficiency |
-| VDC error across the efficiency window | 1% max (own) | 2.4% | 3.8% | 2.2% | efficiency |
+| VDC error across the efficiency window | 1% max (own, open) | 2.4% | 3.8% | 2.2% | efficiency |
+| VDD18 error 300 cycles after PD falls | 2% max | 0.14% | 0.20% | 0.03% | wake |
+| Reverse charge 300 cycles after PD falls | 3% max | 0.0% | 0.0% | 0.0% | wake |
+| VDD18 peak-to-peak, 0.05 to 0.5 mA step | 150 mV max | 75.3 mV | 70.8 mV | 81.4 mV | wake |
+| Lowest VDD18 through wake-up | -0.1 V min (own) | -0.020 V | -0.026 V | -0.010 V | wake |
 | LDO phase margin, 0.05 and 0.5 mA | 45 deg min | 69.6 deg | 66.3 deg | 73.2 deg | ldo |
+| LDO phase margin, 1 and 2 mA | 45 deg min (own) | 60.9 deg | 56.8 deg | 68.9 deg | ldo |
 | VDD18 error, 10 samples at tt | 2% max | 0.83% | not run | not run | ldo |
 | Bias start-up | 5 us max | 0.92 us | 1.24 us | 0.69 us | bias |
 | Power-down current at 85 C | 5 uA max | 0.066 uA | 0.027 uA | 0.166 uA | powerdown |
+| Cycles with one pulse, codes held safe | 100 of 100 min (own) | 100 | 100 | 100 | safe_state |
 | Cycles with one pulse after power-up from zero, PD low | 30 of 30 min (own) | 30 | 30 | 30 | powerup |
 | VDD18 at the first release | 1.71 V min (own) | 1.812 V | 1.799 V | 1.823 V | powerup |
 | Lowest VDD18 during power-up | -0.1 V min (own) | -0.013 V | -0.021 V | -0.005 V | powerup |
+| Worst 1.8 V device voltage, node at -0.75 V | 1.95 V max (own) | 1.837 V | 1.843 V | 1.828 V | comparator |
+| Fall decision at fall code 24 after the junction | 0 mV min (own, open) | -40.2 mV | +24.8 mV | -49.4 mV | fall_reach |
 
-The wake and safe-state testbenches of that run are not in the table. The
-safe-state runs stopped at their 30-minute limit, which is now 60 minutes,
-and the wake runs had not finished when this table was written, so those rows
-were not seen met on the repaired circuit in this session. The efficiency
-window starts one cycle after acquisition ends and holds the first widening.
-The open items are listed in signoff/pending, and the design notes record
-the attempts on the rows that are not met.
+The last row comes from the run on commit 32e5a91 (ss_cold and ff_hot) and
+from a fall_reach run at tt on the working tree of the same circuit. The
+fall comparator decides too early after its node has been on the junction,
+so no fall code holds a switch on up to the current zero, and the switches
+turn off 12 to 14 ns early (design notes, sections 1.20 to 1.23). The
+efficiency window starts one cycle after acquisition ends and holds the
+first widening.
+
+The drawn comparator pair (doc/figures/comparator_pair_layout.png, made by
+`make layout-figure`) is DRC and LVS clean and is judged on its own in
+signoff/comparator_pair.toml. On the extracted pair the fall delay is 3.27
+to 3.64 ns against its 2.6 ns share of the turn-off path, and the
+whole-macro runs still use the schematic pair. The open items are listed in
+signoff/pending, and the design notes record the attempts on the rows that
+are not met.
 
 ## 2 Use
 
