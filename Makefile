@@ -8,7 +8,7 @@ IVERILOG  ?= iverilog
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/tuning_logic.sv rtl/tuning_logic_cosim.sv
 
-.PHONY: all rtl logic-reset test signoff efficiency timing corners mismatch powerup-pd-high clean
+.PHONY: all rtl logic-reset test signoff efficiency timing corners mismatch forced-codes powerup-pd-high clean
 
 all: rtl
 
@@ -77,6 +77,11 @@ corners: rtl
 # Efficiency and reverse charge under mismatch, 5 fixed-seed samples at tt
 mismatch: rtl
 	$(SIGNOFF) sim -j 3 sweeps/mismatch.toml efficiency --corner tt --out build/work/mismatch
+
+# Rise code at each end of its range, fall code mid-range
+forced-codes: rtl
+	$(SIGNOFF) sim -j 3 sweeps/forced_codes.toml forced_codes --corner tt,ss_cold,ff_hot --at rcode=1,8 \
+		--out build/work/forced_codes
 
 # First power-up with PD high at the corners that CI leaves out
 powerup-pd-high: rtl

@@ -64,11 +64,11 @@ CKILL  XLDO.FB 0     1e-18
 * Analysis
 * ----------------------------------------------------------------------------
 
-* A cold DC solve can leave the bias core and the release chain in their off
-* state, so the solve starts near the running one. The nodesets name two nets
-* inside the bias block.
+* A cold DC solve can leave the release chain in its off state, so the solve
+* starts near the running one. Nodesets inside the bias core made Newton fail
+* at ss with low resistance, and the fallback then found the off state.
 .nodeset v(VREF)=1.2 v(VDD18)=1.8 v(ENB)={vdd} v(ENL)={vdd} v(EN_HV)={vdd} v(RST_N)=1.8
-+ v(IBL)={vdd-1.4} v(XBIAS.PG)={vdd-1.3} v(XBIAS.NG)=1.75
++ v(IBL)={vdd-1.4}
 
 .save v(VDD18) v(VREF) v(VDC) v(XLDO.TAIL) v(XLDO.GATE) i(VIL) i(VO)
 

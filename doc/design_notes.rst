@@ -771,8 +771,9 @@ The whole-macro testbenches still simulate the comparator pair's schematic
 drawn pair at tt was started with the clamp-gate capacitor of section 1.21
 and stopped when that capacitor was withdrawn, so none has finished.
 
-Efficiency under mismatch (make mismatch, 5 samples at tt) and the runs
-with the rise code forced to each end were not run.
+Under mismatch the second side can end acquisition up to 4 cycles after
+the first, and the efficiency window then holds cycles in which its fall
+code is still at its start value (section 7).
 
 5 Crossings
 ===========
@@ -795,10 +796,10 @@ clock_thin_oxide (1.95 V)           clock      1.845     1.851     1.898     1.8
 drive_set_race (90%)                drive_path 99.997    99.998    99.998    99.998
 bias_startup (5 us)                 bias       1.133     0.882     1.113     0.766
 bias_start_on_ramp (2.5 V)          bias       1.936     1.898     2.189     1.866
-ldo_phase_margin 0.05 mA (45 deg)   ldo        74.1      73.5      none      73.9
+ldo_phase_margin 0.05 mA (45 deg)   ldo        74.1      73.5      72.0      73.9
 ldo_phase_margin 0.5 mA (45 deg)    ldo        71.4      76.6      71.9      69.9
 ldo_margin_heavy 2 mA (45 deg)      ldo        63.6      71.6      64.7      60.8
-ldo_tail_headroom (0.1 V)           ldo        0.489     0.477     none      0.543
+ldo_tail_headroom (0.1 V)           ldo        0.489     0.477     0.500     0.543
 ldo_startup_peak (1.95 V)           ldo        1.805     1.800     1.819     1.840
 order_release (1.71 V)              power_ctl  1.776     1.776     1.785     1.779
 order_vdc_drop (0.3 V)              power_ctl  0.133     0.107     0.096     0.126
@@ -806,16 +807,23 @@ brownout_filter (1 us)              power_ctl  1.844     1.121     1.338     2.0
 powerdown_current (5 uA)            powerdown  0.027     0.138     0.027     0.166
 ==================================  =========  ========  ========  ========  ========
 
-Every row measured at a crossing is met. The power_control rows on early
+Every row at every crossing is met. The power_control rows on early
 releases, false resets, brown-out reset and re-release were met at every
-crossing. At C the LDO's AC operating point at 0.05 mA failed (gmin and
-source stepping), and the fallback left the regulator off, so the
-testbench printed no loop figures at that load, as it is written to do. The
-transient of the same run started the LDO (peak 1.819 V). Stability at
-0.05 mA at C is therefore not shown and stays open (crossings). The fall
-delay at C was 2.86 ns against 1.0 to 1.3 ns at the other crossings, which
-puts the turn-off path at about 4.3 ns. The comparator testbench keys its
-bias current on the supply alone, so at B it uses the ss_cold current.
+crossing. In the first run at C the LDO's AC operating point failed at
+0.05 mA and 0.5 mA (gmin and source stepping), and the fallback found the
+regulator off, so no loop figures were printed at 0.05 mA. The nodesets
+that the testbench placed inside the bias core were the cause. Without them
+the solve converges at all five corners (ldo testbench, schematic, runs of
+21 December 2026 from the working tree), and the C column gives those
+figures. The fall delay at C was 2.86 ns against 1.0 to 1.3 ns at the other
+crossings, which puts the turn-off path at about 4.3 ns. The comparator
+testbench keys its bias current on the supply alone, so at B it uses the
+ss_cold current.
+
+The fall_reach testbench was run at the four crossings on the drawn pair
+(extracted, same day). At fall code 24 the decision came at +20.6, +15.9,
++7.6 and +2.9 mV (A to D), and at fall code 1 at -22.7, -26.5, -29.1 and
+-39.6 mV, so fall_reach_late and fall_reach_early are met at every crossing.
 
 VDC sag (vdc_sag testbench, tt, schematic, whole macro with the logic
 cosimulated): the carrier amplitude was cut by 1.5 V for 5 us after the
@@ -882,3 +890,31 @@ Flipping the 0.15 um inverters broke metal 3 and metal 4 spacing, because
 their diffusion columns are too close for two via stacks, so only longer
 devices are flipped. A Magic via4 painted 0.8 um square writes no cut to the
 GDS, so vias on metal 5 are painted 1.2 um square.
+
+7 Whole macro under mismatch
+============================
+
+The efficiency testbench was run with 5 fixed-seed mismatch samples at tt
+(make mismatch, on the schematic comparator pair, run of 21 December 2026,
+11:32 to 12:33 UTC, from commit f4e6328). The table below gives each run.
+
+==========  ==========  =======  ======  ==========  ==========  ========
+Run         Efficiency  Reverse  Active  Fall codes  Rise codes  Late off
+==========  ==========  =======  ======  ==========  ==========  ========
+nominal     76.24%      0%       64      3, 3        6, 6        13.26 ns
+sample 1    76.94%      0%       64      3, 3        8, 8        13.00 ns
+sample 2    75.81%      0%       60      3, 3        7, 6        13.49 ns
+sample 3    75.94%      0%       60      3, 3        6, 7        13.48 ns
+sample 4    75.90%      0%       60      3, 3        7, 6        13.59 ns
+sample 5    76.42%      0%       60      3, 3        8, 6        13.26 ns
+==========  ==========  =======  ======  ==========  ==========  ========
+
+Efficiency (70% minimum) and reverse charge (3% maximum) are met in every
+sample. The own row function_mismatch (64 of 64 active cycles) is missed in
+samples 2 to 5. In each of them one side took more rise steps and ended
+acquisition 4 cycles after the other. The window starts one cycle after the
+first side ends, so its first 4 cycles still hold the later side at fall
+code 1, which active_cycles does not count, although every gate rose exactly
+once in each of the 64 cycles. The miss stays listed (function_mismatch).
+The last column is junction_off_ns, the junction conduction after turn-off.
+

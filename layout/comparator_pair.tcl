@@ -253,7 +253,7 @@ proc alternate {source drain nf} {
     return $columns
 }
 
-proc mos_item {name {flip 0}} {
+proc mos_item {name {flip 0} {keep_ring 0}} {
     lappend ::placed $name
     set model [dict get [device $name] model]
     lassign [dict get [device $name] nodes] drain gate source bulk
@@ -266,6 +266,8 @@ proc mos_item {name {flip 0}} {
 
     # A flipped device whose first column shares the body net joins its ring
     # on local interconnect, because the two stacked pins would sit too close.
+    # With keep_ring the ring pin stays and the column pin goes instead, which
+    # leaves room beside the drain of a 0.15 um device for a metal 2 riser.
     if {$flip && [lindex $columns 0] eq $bulk} {
         set shapes [lindex $entry 1]
         lassign [lindex [shapes_of $shapes {ndiffc pdiffc mvndiffc mvpdiffc}] 0] cx1 cy1 cx2 cy2
@@ -277,7 +279,11 @@ proc mos_item {name {flip 0}} {
         lassign [lindex [lsort -real -index 0 $ring] 0] rx1 ry1 rx2 ry2
         set y [expr {($cy1 + $cy2) / 2.0}]
         lappend extra [list li $rx1 [expr {$y - 0.2}] $cx2 [expr {$y + 0.2}]]
-        set pins [lrange $pins 0 end-1]
+        if {$keep_ring} {
+            set pins [lrange $pins 1 end]
+        } else {
+            set pins [lrange $pins 0 end-1]
+        }
     }
 
     # The summing diodes join gate and drain inside the cell, so that the
@@ -516,15 +522,36 @@ box 0 0 0 0
 
 set rows {}
 
-# Rows from the bottom: the MIM capacitors, the rise switches and array, the
-# fall switches and array, the rise stage, the bias with the cascode string,
-# and the fall stage on top.
+# Rows from the bottom: the MIM capacitors, the rise switches, array and
+# stage, the bias with the cascode string and clamp replica, then the fall
+# switches, array and stage with the output group on top. The fall array
+# node then crosses one row on its way to the fall stage.
 set rise_units  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMRU*]]
 set rise_codes  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMRS*]]
 set fall_units  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMFU*]]
 set fall_codes  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMFS*]]
 
-# capacitors, and resistors for the bias row
+# NMOS with a body other than VSS in an isolated well
+proc device_item {name flip {keep_ring 0}} {
+    set model [dict get [device $name] model]
+    set bulk [terminal $name 3]
+    if {[string match *nfet* $model] && $bulk ne "VSS"} {return [isolated_item $name]}
+    return [mos_item $name $flip $keep_ring]
+}
+
+# A name followed by a star is drawn flipped, drains and sources up. A caret
+# flips it too, and its source leaves through the tap ring.
+proc group_row {names gap margin} {
+    set items {}
+    foreach name $names {
+        set keep_ring [string match {*^} $name]
+        set flip [expr {$keep_ring || [string match {*\*} $name]}]
+        lappend items [device_item [string trimright $name {*^}] $flip $keep_ring]
+    }
+    return [dict create items $items gap $gap margin $margin]
+}
+
+# capacitors, and resistors for the replica row
 set items {}
 set resistors {}
 foreach name [dict keys $devices] {
@@ -547,6 +574,24 @@ set order [concat XMRL XMR0 $rise_units]
 lappend rows [dict create items [list [array_item $order \
     [list sky130_fd_pr__nfet_g5v0d10v5 1.0 [size XMR0 l]] 1.0]] gap 2.0 margin 2.0]
 
+# rise references, stage and output
+lappend rows [group_row {XMRLP XMR0P XMSL XMS0 XMGUX XMRLX XMR0X XMHP1 XMHP2 XMHN1 XMHN2} 3.0 2.0]
+lappend rows [group_row {XMIN2R XMIP2R XMDIR* XMKAR* XMCASR* XMSRCR XMCLPR XMLIMR} 3.0 3.0]
+lappend rows [group_row {XMYXR* XMMIR* XMIN1R XMIP1R XMLDR*} 3.0 2.0]
+
+# thin-oxide bias, lead inverter and code inverters
+set names {XMPBP XMNB XMNBP XMLIP XMLIN}
+foreach index {1 2 3 4 5 6 7} {lappend names XMRIP$index XMRIN$index}
+lappend rows [group_row $names 3.0 2.0]
+
+# bias and enable
+lappend rows [group_row {XMPB XMPBX XMPCB XMPCX XMPNB XMRFP XMEP XMEN XMNCS XMNBX XMFRX} 3.0 2.0]
+
+# cascode string and the whole clamp replica
+set row [group_row {XMPLB XMNLD XMNLX XMPLR} 3.0 3.0]
+dict set row items [concat $resistors [dict get $row items]]
+lappend rows $row
+
 # fall code switches and the reference cascode, drains up to the array channel
 set items {}
 foreach name [concat $fall_codes XMFRS] {lappend items [mos_item $name 1]}
@@ -559,43 +604,12 @@ set order [concat XMFR [lsort -real -decreasing -command {apply {{a b} {
 lappend rows [dict create items [list [array_item $order \
     [list sky130_fd_pr__nfet_g5v0d10v5 3.0 [size XMFR l]] 1.0]] gap 2.0 margin 2.0]
 
-# NMOS with a body other than VSS in an isolated well
-proc device_item {name flip} {
-    set model [dict get [device $name] model]
-    set bulk [terminal $name 3]
-    if {[string match *nfet* $model] && $bulk ne "VSS"} {return [isolated_item $name]}
-    return [mos_item $name $flip]
-}
-
-# A name followed by a star is drawn flipped, drains and sources up.
-proc group_row {names gap margin} {
-    set items {}
-    foreach name $names {
-        set flip [string match {*\*} $name]
-        lappend items [device_item [string trimright $name *] $flip]
-    }
-    return [dict create items $items gap $gap margin $margin]
-}
-
-# rise references, stage and output
-lappend rows [group_row {XMRLP XMR0P XMSL XMS0 XMGUX XMRLX XMR0X XMHP1 XMHP2 XMHN1 XMHN2} 3.0 2.0]
-lappend rows [group_row {XMIN2R XMIP2R XMDIR* XMKAR* XMCASR* XMSRCR XMCLPR XMLIMR} 3.0 3.0]
-lappend rows [group_row {XMYXR* XMMIR* XMIN1R XMIP1R XMLDR*} 3.0 2.0]
-
-# thin-oxide bias, lead inverter and code inverters
-set names {XMPBP XMNB XMNBP XMLIP XMLIN}
-foreach index {1 2 3 4 5 6 7} {lappend names XMRIP$index XMRIN$index}
-lappend rows [group_row $names 3.0 2.0]
-
-# bias and enable, then the cascode string and clamp replica under the fall stage
-lappend rows [group_row {XMPB XMPBX XMPCB XMPCX XMPLB XMPNB XMRFP XMEP XMEN XMNCS XMNBX XMFRX XMNLX} 3.0 2.0]
-set row [group_row {XMNLD XMPLR} 3.0 3.0]
-dict set row items [concat $resistors [dict get $row items]]
+# fall stage, then the whole output group in the top row, where its three
+# nets close on straps in the row margins
+lappend rows [group_row {XMDIF* XMKAF* XMCASF* XMSRCF XMCLPF XMLIMF} 3.0 3.0]
+set row [group_row {XMYXF* XMMIF* XMLDF* XMIN1F XMIP1F XMIN2F^ XMIP2F^} 0.8 2.0]
+dict set row align top
 lappend rows $row
-
-# fall stage and output, with the output inverter under the first one
-lappend rows [group_row {XMIN2F XMIP2F XMDIF* XMKAF* XMCASF* XMSRCF XMCLPF XMLIMF} 3.0 3.0]
-lappend rows [group_row {XMYXF* XMMIF* XMIN1F XMIP1F XMLDF*} 3.0 2.0]
 
 # every device drawn exactly once
 foreach name [dict keys $devices] {
@@ -638,10 +652,11 @@ for {set r 0} {$r < $row_count} {incr r} {
 
 # Channel r lies below row r; a row's down pins go to its own channel, its up
 # pins to the next one.
-# The gain-stage outputs bypass the channels. Their pins all face one side
-# of one row, and a metal 3 strap in that row's margin joins them, because
-# every femtofarad on these nodes adds about 50 ps to the comparator delay.
-set strap_nets {YF YR}
+# The gain-stage outputs and the fall output buffer bypass the channels.
+# Each of these nets has its pins on one side of one row, and a strap in
+# that row's margin joins them, because every femtofarad on YF adds about
+# 80 ps to the fall delay.
+set strap_nets {YF YR ZF FALL}
 set strap_pins [dict create]
 set channel_pins [dict create]
 for {set r 0} {$r < $row_count} {incr r} {
@@ -677,7 +692,9 @@ foreach net [dict keys $net_channels] {
     if {[llength [dict get $net_channels $net]] > 1} {lappend global_nets $net}
 }
 foreach net $ports {
-    if {![dict exists $net_channels $net]} {error "port $net reaches no device"}
+    if {![dict exists $net_channels $net] && ![dict exists $strap_pins $net]} {
+        error "port $net reaches no device"
+    }
 }
 
 proc track_width {net} {
@@ -738,8 +755,18 @@ proc column_free {net x1 x2 l1 l2} {
     return 1
 }
 
+# Wide trunks go first, then the fall comparator's bias and array nets, so
+# that these take the columns nearest their pins.
+proc trunk_rank {net} {
+    set rank [lsearch {XAF VCL VCPF VBP} $net]
+    return [expr {$rank < 0 ? 100 : $rank}]
+}
+
 foreach net [lsort -command {apply {{a b} {
-    expr {[trunk_width $a] > [trunk_width $b] ? -1 : ([trunk_width $a] < [trunk_width $b])}
+    if {[trunk_width $a] != [trunk_width $b]} {
+        return [expr {[trunk_width $a] > [trunk_width $b] ? -1 : 1}]
+    }
+    expr {[trunk_rank $a] - [trunk_rank $b]}
 }}} $global_nets] {
     set levels {}
     set xs {}
@@ -866,6 +893,16 @@ set top_edge $y
 # Drawing
 # ----------------------------------------------------------------------------
 
+# Items sit on the centre line of their row, or under its top edge where the
+# row carries an upper strap, which keeps the strap's risers short.
+proc item_bottom {row item} {
+    set spare [expr {[dict get $row height] - [dict get $item height]}]
+    if {[dict exists $row align] && [dict get $row align] eq "top"} {
+        return [expr {[dict get $row y] + $spare}]
+    }
+    return [expr {[dict get $row y] + $spare / 2.0}]
+}
+
 # Gate pads lie across the gate, because the contact sits close to the ends
 # of the diffusion columns on short devices.
 proc pad_m1 {x y role} {
@@ -890,7 +927,7 @@ foreach row $rows {
     set row_h [dict get $row height]
     foreach item [dict get $row items] {
         set ix [dict get $item x]
-        set iy [expr {$row_y + ($row_h - [dict get $item height]) / 2.0}]
+        set iy [item_bottom $row $item]
         foreach cell [dict get $item cells] {
             lassign $cell cellname dx dy
             box values [um [expr {$ix + $dx}]] [um [expr {$iy + $dy}]] \
@@ -923,7 +960,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
         set net [dict get $p net]
         set row [lindex $rows [dict get $p row]]
         set item [lindex [dict get $row items] [dict get $p item]]
-        set item_y [expr {[dict get $row y] + ([dict get $row height] - [dict get $item height]) / 2.0}]
+        set item_y [item_bottom $row $item]
         set x [dict get $p x]
         set y [ongrid [expr {[dict get $p y] + $item_y}]]
         set ty [lindex $track_y [lindex [dict get $assigned $net] 0]]
@@ -981,6 +1018,9 @@ foreach net $global_nets {
 }
 
 # straps in the row margins
+# An upper strap runs on metal 2, which only the metal 4 stubs of the row's
+# own up pins cross. A lower strap stays on metal 3 above the metal 2 stubs
+# of the down pins.
 dict for {net pins} $strap_pins {
     set sides [lsort -unique [lmap p $pins {dict get $p side}]]
     set rows_of [lsort -unique [lmap p $pins {dict get $p row}]]
@@ -989,33 +1029,36 @@ dict for {net pins} $strap_pins {
     set margin [dict get $row margin]
     if {$sides eq "up"} {
         set sy [ongrid [expr {[dict get $row y] + [dict get $row height] + min($margin / 2.0, 1.0)}]]
+        set layer m2
+        set label_layer metal2
     } else {
         set sy [ongrid [expr {[dict get $row y] - min($margin / 2.0, 1.0)}]]
+        set layer m3
+        set label_layer metal3
     }
     set xs {}
     foreach p $pins {
         set item [lindex [dict get $row items] [dict get $p item]]
-        set item_y [expr {[dict get $row y] + ([dict get $row height] - [dict get $item height]) / 2.0}]
+        set item_y [item_bottom $row $item]
         set x [dict get $p x]
         set y [ongrid [expr {[dict get $p y] + $item_y}]]
         lappend xs $x
         if {[dict get $p kind] eq "li"} {paint_centred mcon $x $y 0.17 0.17}
+        pad_m1 $x $y [dict get $p role]
+        paint_centred via1 $x $y 0.26 0.26
         if {$sides eq "down"} {
-            pad_m1 $x $y [dict get $p role]
-            paint_centred via1 $x $y 0.26 0.26
             paint_box m2 [expr {$x - 0.14}] [expr {$sy - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.16}]
             paint_centred via2 $x $sy 0.28 0.28
         } else {
-            via_stack $x $y [dict get $p role]
-            paint_box m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$sy + 0.17}]
-            paint_centred via3 $x $sy 0.32 0.32
+            paint_box m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$sy + 0.15}]
         }
     }
-    paint_box m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$sy - 0.2}] \
+    paint_box $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$sy - 0.2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$sy + 0.2}]
     box values [um [tcl::mathfunc::min {*}$xs]] [um [expr {$sy - 0.2}]] \
         [um [expr {[tcl::mathfunc::min {*}$xs] + 0.3}]] [um [expr {$sy + 0.2}]]
-    label $net c metal3
+    label $net c $label_layer
+    if {$net in $ports} {port make [expr {[lsearch $ports $net] + 1}]}
 }
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import efficiency, powerup, rectifier, safe_state, stress, timing, wake
+from measure import efficiency, forced_codes, powerup, rectifier, safe_state, stress, timing, wake
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -292,6 +292,17 @@ def test_wake_figures_take_the_worse_side(tmp_path, reverse):
     assert found["sense_passive_ma"] == pytest.approx(0.7, rel=1e-6)
 
 
+@pytest.mark.parametrize("reverse", [(0.01, 0.04), (0.04, 0.01)])
+def test_forced_code_figures_take_the_worse_side(tmp_path, reverse):
+    found = forced_codes.figures(synthetic_run(tmp_path / "waves.txt", reverse=reverse), 1, 10, 0.05e-3)
+    assert found["reverse_pct"] == pytest.approx(4.0, rel=0.05)
+    assert found["efficiency_pct"] == pytest.approx(80.0, abs=0.2)
+    assert found["overhead_ma"] == pytest.approx(0.35, rel=1e-3)
+    assert found["single_pulse_cycles"] == 9
+    assert found["junction_on_ns"] == pytest.approx(0.02 * PERIOD * 1e9, abs=0.1)
+    assert found["junction_off_ns"] == pytest.approx(0.02 * PERIOD * 1e9, abs=0.1)
+
+
 def test_wake_counts_a_driver_release_taken_back(tmp_path):
     found = wake.figures(synthetic_run(tmp_path / "waves.txt", en_hv_dip=16), 1, 8, 14, (15, 18))
     assert found["reset_events"] == 1
@@ -308,12 +319,13 @@ def test_bad_tables_are_refused(name):
         read_table(CASES / name, ["v(ac1)", "v(vdc)"])
 
 
-@pytest.mark.parametrize("tool", [efficiency, wake, safe_state])
+@pytest.mark.parametrize("tool", [efficiency, wake, safe_state, forced_codes])
 def test_command_fails_and_prints_no_figure(tool, capsys):
     arguments = {
         efficiency: ["--pd-cycle", "30", "--window", "64"],
         wake: ["--pd-cycle", "30", "--window", "2", "4", "--step", "2", "4"],
         safe_state: ["--window", "2", "4"],
+        forced_codes: ["--window", "2", "4"],
     }[tool]
     arguments = [str(CASES / "missing_column.txt")] + arguments
     assert tool.main(arguments) != 0
