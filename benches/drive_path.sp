@@ -57,7 +57,8 @@ Rac2     ac2         vdc        1k
 
 * Cycles start at 10 ns, 73.7 ns apart. PH is high for the first half.
 *   0, 1, 5  RISE 40 to 64 ns, FALL 41 to 60 ns (normal pulse)
-*   2        FALL rises before RISE and RISE stays high to 70 ns (late, early)
+*   2        FALL 39 to 47.6 ns, RISE 40 to 70 ns, so RISE is still high when
+*            the sample closes about 16 ns after turn-off (late, early)
 *   3        RISE and FALL high from 38 ns to the cycle end (maximum on-time)
 *   4        RISE 40 to 50 ns, FALL stays low (blanking alone ends the pulse)
 *   6, 7, 8  RISE 0.5 ns before, with and 0.5 ns after PH falling, FALL
@@ -87,8 +88,8 @@ Vrise    rise_source 0          PWL(
 Vfall    fall_source 0          PWL(
 + 0n 0  51n 0  51.2n 1.8  70n 1.8
 + 70.2n 0  124.7n 0  124.9n 1.8  143.7n 1.8
-+ 143.9n 0  196.4n 0  196.6n 1.8  217.4n 1.8
-+ 217.6n 0  270.1n 0  270.3n 1.8  304.1n 1.8
++ 143.9n 0  196.4n 0  196.6n 1.8  205n 1.8
++ 205.2n 0  270.1n 0  270.3n 1.8  304.1n 1.8
 + 304.3n 0  419.5n 0  419.7n 1.8  438.5n 1.8
 + 438.7n 0  489.55n 0  489.75n 1.8  512.2n 1.8
 + 512.4n 0  563.75n 0  563.95n 1.8  585.9n 1.8
@@ -114,9 +115,10 @@ Ren      en_source   en_hv      1k
 .tran 0.01n 750n 0 0.05n
 
 * turn-on and turn-off paths and the sample delay (to the EARLY window close), cycle 1
+* The window target waits past the close of cycle 0's window, about 88 ns.
 .meas tran t_on   TRIG v(rise)  VAL=0.9 RISE=1 TD=83.7n TARG v(g1) VAL={vdd/2} RISE=1 TD=83.7n
 .meas tran t_off  TRIG v(fall)  VAL=0.9 FALL=1 TD=83.7n TARG v(g1) VAL={vdd/2} FALL=1 TD=83.7n
-.meas tran t_samp TRIG v(gate1) VAL=0.9 FALL=1 TD=83.7n TARG v(xlogic1.window) VAL=0.9 FALL=1 TD=83.7n
+.meas tran t_samp TRIG v(gate1) VAL=0.9 FALL=1 TD=83.7n TARG v(xlogic1.window) VAL=0.9 FALL=1 TD=110n
 .meas tran t_on_ns     param='t_on*1e9'
 .meas tran t_off_ns    param='t_off*1e9'
 .meas tran t_sample_ns param='t_samp*1e9'

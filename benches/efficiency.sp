@@ -15,7 +15,7 @@ efficiency bench
 .param vset       = 3.3
 .param amplitude0 = 2.5
 .param tpd        = {10 * period}
-.param tstop      = {250 * period}
+.param tstop      = {280 * period}
 
 .include macro_fixture.spice
 

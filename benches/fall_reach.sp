@@ -88,7 +88,7 @@ CFALL   FALL   0      25f
 * Analysis
 * ----------------------------------------------------------------------------
 
-.save v(AC) v(FALL)
+.save v(AC) v(FALL) v(xdut.vcl)
 .tran 0.02n {20n + 2 * period} 0 0.05n
 
 .control
@@ -104,6 +104,10 @@ if length(t_fall) > 0
 else
   echo "no FALL edge in the second cycle"
 end
+
+* Lowest clamp gate in the second cycle
+meas tran vcl_min_v min v(xdut.vcl) from=93.75n
+print vcl_min_v
 .endc
 
 .end

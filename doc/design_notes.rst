@@ -579,9 +579,8 @@ rehearsal on commit 3984a3f (joint steps, no clamp-gate capacitor) the
 efficiency testbench at ff_hot ended acquisition at fall code 24 and rise
 code 7 with 16.9% reverse charge against the 3% row (efficiency 77.5%),
 because the turn-off flag reads early after a late turn-off at the high rise
-codes (section 1.23). The joint steps were withdrawn, and acquisition is
-again a fall search followed by rise steps (fall_search in
-signoff/pending).
+codes (section 1.23). The joint steps were withdrawn. Acquisition now runs
+the fall search a second time after the rise steps (section 1.25).
 
 1.21 Fall decisions cut short by the clamp gate
 -----------------------------------------------
@@ -610,8 +609,9 @@ With the capacitor the comparator testbench's fall delay rose from 1.3 to
 node from 2 V, and the bounce had been ending that decision early. The
 delay that the testbench reports is therefore shortened by the same fault.
 
-The capacitor was not kept, because of what it exposed in the whole macro
-(section 1.23).
+The capacitor was first withdrawn, because of what it exposed in the whole
+macro (section 1.23). It is kept since the turn-off sampler was mended
+(section 1.25).
 
 1.22 Rise comparator at its lowest codes
 ----------------------------------------
@@ -642,8 +642,82 @@ threshold before the turn-off sampler closed, the turn-off flag kept reading
 early, and the fall code climbed to its end. Without the capacitor the fall
 decisions could not pass -40 mV, which had hidden this. The turn-off sampler
 must read late after a late turn-off at every rise code where acquisition
-can settle (open as turn_off_sampler), before the fall decisions are allowed
-to reach the current zero.
+can settle, before the fall decisions are allowed to reach the current zero
+(mended in section 1.25).
+
+1.24 Drawn pair in the whole macro
+----------------------------------
+
+The efficiency testbench was run on the extracted pair of the first
+floorplan of section 6, with the acquisition and turn-off sampler of this
+section's earlier entries (runs of 21 December 2026, 11:40 to 12:50 UTC,
+from the working tree of commit f4e6328 with the pair's layout key added).
+At tt it gave 79.8% and 0% reverse charge, with turn-off 6.3 ns early, and
+at ff_hot 77.3% and 0%. At ss_cold it gave 14.8% reverse charge and 36 of
+64 active cycles. The drawn pair's fall comparator is 1.4 to 2.0 ns slower
+than the schematic's, which moved turn-off later, and at ss_cold past the
+current zero. The turn-off flag then still read early at rise code 8
+(section 1.23), so the fall code stayed up and the switch conducted in
+reverse. The drawn pair therefore needs the turn-off sampler mended before
+it can stand in the whole macro.
+
+With the changes of section 1.25 the drawn pair (hand-placed fall output
+group and clamp-gate capacitor of section 6) failed at ss_cold in the
+whole macro. The safe-state testbench gave 9 of 100 cycles with one pulse
+per switch, 274.5% reverse charge and VDC at 2.62 V, and an efficiency run
+with the earlier logic gave 162.7% reverse charge with VDC at 2.67 V (runs
+of 21 December 2026, 13:00 to 13:45 UTC, from the working tree). The same
+circuit on the schematic pair met both testbenches at every corner. The
+cause was not found in the time left. The whole-macro testbenches therefore
+still simulate the schematic pair, and comparator_pair_in_macro stays open.
+
+1.25 Clamp-gate capacitor, later turn-off sample, second fall search
+--------------------------------------------------------------------
+
+Three changes together let turn-off reach the current zero. The 1 pF MIM
+capacitor XCL on the clamp gate VCL is kept (section 1.21). The turn-off
+sample delay td of drive_logic went from about 5 ns to about 15 ns (XRd from
+29 um to 130 um), because after a late turn-off the rise comparator takes
+about 10 ns to release while its array node climbs back from the clamp
+level, and a 5 ns sample read early at the high rise codes (section 1.23).
+Acquisition runs the fall search a second time after the rise steps, at the
+settled rise code, because the first search ends at its first step when the
+switch turns on near the end of conduction (section 1.20). The second search
+steps the fall code up every 4 cycles while the turn-off flag says early and
+ends when it does not, or at fall code 24, and the rise code is held in it.
+The change had an independent review, run apart from its design (fourth
+review round).
+
+The efficiency testbench on the schematic pair (runs of 21 December 2026
+from a work tree of commit f4e6328 with these changes) gave the
+figures below. Turn-off now comes at the current zero (junction_off_ns 0)
+and the locked stretch row of 80% is met at every corner.
+
+===========  ==========  ========  ==========  ==========  ===========
+Corner       Efficiency  Reverse   Fall codes  Rise codes  Acquisition
+===========  ==========  ========  ==========  ==========  ===========
+tt           82.2%       0%        12, 12      5, 5        114 cycles
+ss_cold      83.3%       0%        7, 7        6, 6        108 cycles
+ff_hot       80.2%       0.0004%   13, 13      6, 6        105 cycles
+===========  ==========  ========  ==========  ==========  ===========
+
+Acquisition now takes 105 to 114 cycles after PD falls against 56 to 74
+before, and the worst case from the reset release is 135 cycles (fourth
+review round, R4), so it still ends well before the wake window at cycle
+300. The efficiency testbench's stop time went from 250 to 280 cycles to
+hold that worst case, and its stop condition still ends typical runs
+earlier. The comparator testbench's fall delay rose to 4.1 to 4.4 ns
+(schematic), because the bounce of VCL no longer ends the decision early.
+The tuning absorbs it, because the fall code settles mid-range.
+
+The drive_path testbench gives a sample delay of 15.7, 17.3 and 14.3 ns at
+tt, ss_cold and ff_hot, with turn-on and turn-off paths unchanged (1.2 to
+1.5 ns). Its cycle with an early turn-off had held RISE only 10 ns past
+FALL, and its sample-delay measure found the close of the previous cycle's
+window, so both were moved with the longer delay. XCL is one more device
+ahead of the unit arrays in the netlist, which changed every later mismatch
+draw. With the new draw, sample 8 of the comparator testbench leaves 3 fall
+codes above the settling band against the row's 4 (fall_range_above, open).
 
 2 Simulation time
 =================
@@ -730,24 +804,43 @@ because its row judges the tt samples only.
      - 1 pF on the clamp gate VCL (section 1.21): +36 to +44 mV at every
        corner, met, but the whole macro then conducted in reverse (25 to
        38%, section 1.23), so the capacitor was withdrawn.
+   * - fall_reach_late
+     - 2
+     - The same capacitor kept, with the turn-off sample delay lengthened
+       and a second fall search (section 1.25). The row is met at every
+       corner, on the schematic and on the drawn pair (+47 to +54 mV,
+       extracted), and efficiency reached 80.2 to 83.3% with no reverse
+       charge.
+   * - efficiency_window_vdc
+     - none
+     - Not an attempt on this row. With turn-off at the current zero
+       (section 1.25) VDC still moved by
+       2.2% (tt), 2.6% (ss_cold) and 1.9% (ff_hot) across the window,
+       because the first widening and the tracking decisions fall in it.
    * - comparator_pair fall_delay
      - 1
      - Grouped rows for the drawn pair (section 6): 3.27 to 3.64 ns
        extracted against 2.6 ns, from 5.36 to 6.25 ns in the first
        floorplan.
+   * - comparator_pair fall_delay
+     - 2
+     - Fall output group placed by hand in one row under short metal 2 and
+       metal 3 straps (section 6): 3.01, 3.32 and 2.89 ns at tt, ss_cold
+       and ff_hot, extracted. Removing all of YF's wiring from the
+       extracted netlist still left 2.96 ns at ss_cold, and the rest sits
+       in the kit cells' own drain and well capacitance, so the row needs a
+       change to the fall stage's sizing.
 
 4 Known misses
 ==============
 
-The fall search ends at its first step, because at the safe rise code the
-switch turns on near the end of conduction and the turn-off flag reads late
-(section 1.20). Tracking then raises the fall code by one step per 35-cycle
-window, and the switches still turn off about 12 to 14 ns early in the
-efficiency window (junction_off_ns). Stepping both codes in acquisition
-reaches the fall code's end, but then the turn-off flag's bias toward early
-at the high rise codes (section 1.23) and the fall decisions capped near
--40 mV (section 1.21) decide where turn-off lands, and at ff_hot that was
-past the current zero. The three must be mended together.
+The first fall search still ends at its first step (section 1.20), and the
+second search after the rise steps sets the fall code (section 1.25). A
+single early flag can end that search past the optimum, because it decides
+on one flag (fourth review round, R5).
+
+The drawn comparator pair failed at ss_cold in the whole macro (section
+1.24), so the whole-macro testbenches still simulate the schematic pair.
 
 The rise comparator delay (2.3 to 2.5 ns) takes the whole 2.5 ns turn-on
 budget, so the rise output fires with the node at about -0.4 V (figure
@@ -848,38 +941,50 @@ they are drawn whole in the middle of the rise array. The figure
 doc/figures/comparator_pair_layout.png is made by layout/plot_layout.py
 (make layout-figure).
 
-The table below gives the drawn pair's figures (signoff run of
-signoff/comparator_pair.toml, extracted capacitance only, on the working tree
-of 21 December 2026).
+The table below gives the drawn pair's figures (signoff runs of
+signoff/comparator_pair.toml, extracted capacitance only, on the working
+trees of 21 December 2026). The first two columns are without the
+clamp-gate capacitor XCL. The third holds the hand-placed fall output group
+and the fourth adds XCL, which is the layout kept.
 
-=============================  =========  =========
-Figure                         First      Kept
-=============================  =========  =========
-area (um2)                     107,389    85,543
-wiring capacitance (fF)        4,650      about 3,450
-fall delay, tt (ns)            5.65       3.40
-fall delay, ss_cold (ns)       6.25       3.64
-fall delay, ff_hot (ns)        5.36       3.27
-rise delay, tt (ns)            6.63       3.26
-worst 1.8 V device voltage (V) 1.84       1.92
-=============================  =========  =========
+=============================  =======  =======  ===========  =======
+Figure                         First    Rows     Hand-placed  Kept
+=============================  =======  =======  ===========  =======
+area (um2)                     107,389  85,543   84,661       84,661
+wiring capacitance (fF)        4,650    3,456    3,382        3,429
+fall delay, tt (ns)            5.65     3.40     3.01         5.38
+fall delay, ss_cold (ns)       6.25     3.64     3.32         5.37
+fall delay, ff_hot (ns)        5.36     3.27     2.89         5.48
+fall_reach_late, tt (mV)       none     +3.0     -1.9         +47.4
+worst 1.8 V device voltage (V) 1.84     1.92     1.91         1.91
+=============================  =======  =======  ===========  =======
 
 DRC (Magic and the kit's KLayout deck) and LVS are clean. The fall delay
 misses its 2.6 ns share of the turn-off path (row fall_delay, open). A test
 that removed the extracted capacitance net by net showed that YF, ZF, XSF,
-FALL, VCPF, VCL and NFF set the fall delay, at about 50 ps per fF on YF, so
-the fall output group is to be drawn by hand next. The generator routes
-through a track allocator over metal channels, which is more than the short
-script of explicit routes that the plan asks for (comparator_pair_script).
-On the drawn pair, fall_reach_late reads +3.0 mV at tt and fall_reach_early
--24.5 mV at ss_cold.
+FALL, VCPF, VCL and NFF set the fall delay, at about 50 ps per fF on YF. The
+fall output group (XMYXF, XMMIF, XMLDF and both output inverters) was then
+placed by hand in one row, directly above the fall stage, with YF and FALL
+on metal 2 straps and ZF on metal 3. This took 0.3 to 0.5 ns off, but
+removing all of YF's wiring from the extracted netlist still left 2.96 ns at
+ss_cold, and most of the rest is in the kit cells' own drain and well
+capacitance, so the row needs a change to the fall stage's sizing. With XCL
+the testbench's fall delay rose to 5.4 to 5.5 ns, because the bounce of VCL
+no longer ends the decision early (schematic 4.1 to 4.4 ns). XCL sits in the
+clamp replica row, with its plate pins facing the channel that already
+carries VCL and VSS. The generator routes through a track allocator over
+metal channels, which is more than the short script of explicit routes that
+the plan asks for (comparator_pair_script).
 
-The planted layout slip runs YF over the AC trunk on metal 5. It slows the
-fall comparator (2.8 ns more at tt with the clamp-gate capacitor), but
-fall_reach_early still reads -12.9 mV at ss_cold under it, inside its
--10 mV limit, so the fault is not caught and stays listed. Joining VCL to a
-metal 5 line over the AC trunk did move that row to -8.6 mV at ss_cold, but
-its via pad broke the metal 4 spacing rule, and it was not kept.
+The faster hand-placed group without XCL read -1.9 mV at tt on
+fall_reach_late, which the slower first layout had passed only because its
+fall path was slow. With XCL the row reads +47.4, +54.1 and +50.3 mV (tt,
+ss_cold, ff_hot), and fall_reach_early -37.9, -20.4 and -55.7 mV.
+
+The planted layout slip runs YF over the AC trunk on metal 5. Without XCL it
+was not caught (fall_reach_early -11.9 mV at ss_cold under it). With XCL,
+fall_reach_early reads -2.0 mV at ss_cold under it against -10 mV, so the
+fault is caught. Under the slip the fall delay is 6.3 to 7.0 ns.
 
 Layout failures met: a Tcl procedure named snap replaced Magic's own
 command and broke the kit's generators, so helper procedures take names that
@@ -889,7 +994,14 @@ lengthened to match, because LVS compares resistor lengths within 1%.
 Flipping the 0.15 um inverters broke metal 3 and metal 4 spacing, because
 their diffusion columns are too close for two via stacks, so only longer
 devices are flipped. A Magic via4 painted 0.8 um square writes no cut to the
-GDS, so vias on metal 5 are painted 1.2 um square.
+GDS, so vias on metal 5 are painted 1.2 um square. Packing the output row at
+0.5 um brought the tap ring of the thick XMMIF within the 0.825 um rule of
+the thin XMLDF's n-well, so that row keeps 0.8 um gaps. A flipped second
+inverter put its source via stack beside the FALL drain riser, so its
+source is tied to its tap ring on local interconnect. XCL's plate pins
+first faced up and pushed the VCL trunk to the cell's edge, which moved
+other routes, so they face down and a trunk may cross its own net's top
+plate.
 
 7 Whole macro under mismatch
 ============================

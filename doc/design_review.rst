@@ -69,8 +69,9 @@ The findings are listed in the table below.
      - The lead is removed from turn-on until the turn-off sample, so only
        the trim of the rise threshold remains. The sample delay is sized to
        keep the boundary from 4 ns early to 1 ns late.
-     - efficiency testbench, figure junction_off_ns. The runs with the rise
-       code forced to each end are open (forced_rise_code).
+     - efficiency testbench, figure junction_off_ns. The sample delay is
+       now about 15 ns (design notes 1.25). The runs with the rise code
+       forced to each end are open (forced_rise_code).
    * - R5
      - The first widening came after every measured window, so no window
        showed the reverse charge of a widened code.
@@ -155,8 +156,9 @@ the fix is not complete, the item is open in signoff/pending.
      - VDC-fed rise references and a folded rise array with thick PMOS
        code switches.
      - comparator testbench, figure rise_lead_max_mv. The runs with the
-       rise code forced to each end are open (forced_rise_code), and so is
-       the turn-off sampler at the high rise codes (turn_off_sampler).
+       rise code forced to each end are open (forced_rise_code). The
+       turn-off sampler at the high rise codes was mended (design notes
+       1.25).
    * - S5
      - The bias core was not a beta multiplier.
      - major
@@ -229,8 +231,8 @@ the fix is not complete, the item is open in signoff/pending.
        line widths belong to the layout.
      - wake testbench, figure sense_passive_ma. The drawn pair has its own
        Kelvin lines and guard ring (signoff/comparator_pair.toml). The
-       whole macro does not simulate the drawn pair yet
-       (comparator_pair_in_macro).
+       whole macro does not simulate the drawn pair, which failed at
+       ss_cold there (comparator_pair_in_macro).
 
 3 Third round, tuning acquisition
 =================================
@@ -285,3 +287,93 @@ are not in the logic.
        worst case fitted the 300-cycle wake row with 84 cycles to spare.
      - wake testbench, rows wake_vdd18 and wake_reverse_charge, on the
        acquisition that is kept.
+
+4 Fourth round, second fall search
+==================================
+
+The second fall search of section 1.25 of the design notes changes the
+tuning algorithm of the plan again, so it was reviewed apart from its
+design. The review worked the logic in Icarus with checks and nine mutants
+written for it, and a cycle-level model of flag scatter (not a circuit
+result). It ran no circuit simulation. The findings and their state are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The second search steps every 4 cycles, so a turn-off flag biased
+       toward early would run the fall code to its end in about 92 cycles.
+     - major
+     - The turn-off sample delay is lengthened to about 15 ns, past the
+       rise comparator's release after a late turn-off.
+     - efficiency testbench on the schematic at tt, ss_cold and ff_hot
+       (turn-off at the current zero, fall codes 7 to 13). The
+       forced-codes testbench is built but not run on this design
+       (forced_rise_code).
+   * - R2
+     - The change had been run only on the schematic pair.
+     - major
+     - The drawn pair was run in the whole macro and failed at ss_cold
+       (design notes 1.24), so the macro keeps the schematic pair.
+     - comparator_pair_in_macro in signoff/pending.
+   * - R3
+     - The reset test held none of the new state. Eight of nine mutants
+       of it passed.
+     - major
+     - The review's checks C1 to C8 became the project's acquisition
+       test: both codes to their ends, the worst path, the stop at a
+       target, a stale low flag, the first majority move 35 cycles after
+       tracking, 60 fixed-seed runs of random flags, a reset in the new
+       state, and the length from the reset pin.
+     - tests/logic/tuning_acquisition_tb.sv, row logic_acquisition, and
+       the planted fault resumed_search_without_end.
+   * - R4
+     - The plan's sequence and wake table describe one fall search.
+     - minor
+     - The worst case from the reset release is 135 cycles (3 of reset
+       synchronizer and 33 decisions of 4 cycles). With RST_N released by
+       cycle 50 acquisition ends by cycle 185 after PD falls, and the first
+       widening is corrected by cycle 221, 79 cycles ahead of the 300-cycle
+       wake row.
+     - wake testbench, rows wake_vdd18 and wake_reverse_charge.
+   * - R5
+     - The second search decides on one flag, so a single early flag can
+       end it past the optimum.
+     - minor
+     - Not fixed.
+     - resume_stop_point in signoff/pending.
+   * - R6
+     - The efficiency testbench stopped at 250 cycles, short of the worst
+       case of 260.
+     - minor
+     - Its stop time is 280 cycles, and its stop condition still ends
+       typical runs earlier.
+     - efficiency testbench.
+   * - R7
+     - The efficiency window starts when the first side tracks, so it can
+       hold the other side's second search.
+     - minor
+     - Not changed. The mismatch runs recorded the skew with the earlier
+       logic.
+     - function_mismatch in signoff/pending.
+   * - R8
+     - The design notes, README and pending list described the earlier
+       logic.
+     - minor
+     - Updated with this change.
+     - none beyond the documents.
+   * - R9
+     - When acquisition ends at fall code 24, the first widening moves no
+       code but still pulses the widening status, so the widening rows
+       pass.
+     - minor
+     - Not fixed.
+     - blocked_widening in signoff/pending.
+

@@ -386,17 +386,24 @@ proc resistor_item {name segments} {
     return [item_from_cell $entry $pins]
 }
 
-proc capacitor_item {name} {
+# Plate pins on metal 4 at the upper edge, or at the lower edge with side down
+proc capacitor_item {name {side up}} {
     lappend ::placed $name
     lassign [dict get [device $name] nodes] top bottom
     set params [list w [size $name w] l [size $name l]]
     set entry [make_cell sky130_fd_pr__cap_mim_m3_1 $params]
     set shapes [lindex $entry 1]
+    set pins {}
+    foreach net [list $top $bottom] layer {mimcapcontact via3} index {0 end} {
+        lassign [lindex [shapes_of $shapes $layer] $index] x1 y1 x2 y2
+        set y [expr {$side eq "up" ? $y2 - 0.3 : $y1 + 0.3}]
+        lappend pins [pin $net [expr {($x1 + $x2) / 2.0}] $y $side m4]
+    }
+    set item [item_from_cell $entry $pins]
+    lassign [bounds $shapes] lx
     lassign [lindex [shapes_of $shapes mimcapcontact] 0] x1 y1 x2 y2
-    set pins [list [pin $top [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.3}] up m4]]
-    lassign [lindex [shapes_of $shapes via3] end] x1 y1 x2 y2
-    lappend pins [pin $bottom [expr {($x1 + $x2) / 2.0}] [expr {$y2 - 0.3}] up m4]
-    return [item_from_cell $entry $pins]
+    dict set item plate [list $top [expr {$x1 - $lx}] [expr {$x2 - $lx}]]
+    return $item
 }
 
 # ----------------------------------------------------------------------------
@@ -522,10 +529,10 @@ box 0 0 0 0
 
 set rows {}
 
-# Rows from the bottom: the MIM capacitors, the rise switches, array and
-# stage, the bias with the cascode string and clamp replica, then the fall
-# switches, array and stage with the output group on top. The fall array
-# node then crosses one row on its way to the fall stage.
+# Rows from the bottom: the reference capacitors, the rise switches, array
+# and stage, the bias with the cascode string, clamp replica and XCL, then
+# the fall switches, array and stage with the output group on top. The fall
+# array node then crosses one row on its way to the fall stage.
 set rise_units  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMRU*]]
 set rise_codes  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMRS*]]
 set fall_units  [lsort -dictionary [lsearch -all -inline -glob [dict keys $devices] XMFU*]]
@@ -551,11 +558,12 @@ proc group_row {names gap margin} {
     return [dict create items $items gap $gap margin $margin]
 }
 
-# capacitors, and resistors for the replica row
+# reference capacitors, and resistors for the replica row
 set items {}
 set resistors {}
 foreach name [dict keys $devices] {
     set model [dict get [device $name] model]
+    if {$name eq "XCL"} continue
     if {[string match *cap_mim* $model]} {
         lappend items [capacitor_item $name]
     } elseif {[string match *res_* $model]} {
@@ -587,9 +595,11 @@ lappend rows [group_row $names 3.0 2.0]
 # bias and enable
 lappend rows [group_row {XMPB XMPBX XMPCB XMPCX XMPNB XMRFP XMEP XMEN XMNCS XMNBX XMFRX} 3.0 2.0]
 
-# cascode string and the whole clamp replica
+# cascode string and the whole clamp replica, with its gate capacitor
+# XCL faces down, where the channel already carries VCL and VSS. Facing up
+# it would add a VSS track under the fall rows and lengthen VCPF.
 set row [group_row {XMPLB XMNLD XMNLX XMPLR} 3.0 3.0]
-dict set row items [concat $resistors [dict get $row items]]
+dict set row items [concat $resistors [dict get $row items] [list [capacitor_item XCL down]]]
 lappend rows $row
 
 # fall code switches and the reference cascode, drains up to the array channel
@@ -727,10 +737,16 @@ set blocked {}
 for {set c 0} {$c <= $row_count} {incr c} {
     if {![dict exists $channel_pins $c]} continue
     foreach p [dict get $channel_pins $c] {
-        if {[dict get $p side] ne "up"} continue
         set level [expr {2 * [dict get $p row] + 1}]
+        if {[dict get $p side] eq "up"} {
+            set levels [list $level [expr {$level + 1}]]
+        } elseif {[dict get $p kind] eq "m4"} {
+            set levels [list [expr {$level - 1}] $level]
+        } else {
+            continue
+        }
         set x [dict get $p x]
-        lappend blocked [list [dict get $p net] [expr {$x - 0.17}] [expr {$x + 0.17}] $level [expr {$level + 1}]]
+        lappend blocked [list [dict get $p net] [expr {$x - 0.17}] [expr {$x + 0.17}] {*}$levels]
     }
 }
 for {set r 0} {$r < $row_count} {incr r} {
@@ -738,17 +754,27 @@ for {set r 0} {$r < $row_count} {incr r} {
         foreach p [dict get $item pins] {
             if {[dict get $p kind] ne "m4"} continue
             set x1 [dict get $item x]
-            lappend blocked [list "" $x1 [expr {$x1 + [dict get $item width]}] [expr {2 * $r + 1}] [expr {2 * $r + 1}]]
+            set owner ""
+            set window {}
+            if {[dict exists $item plate]} {
+                lassign [dict get $item plate] owner plate_x1 plate_x2
+                set window [list [expr {$x1 + $plate_x1}] [expr {$x1 + $plate_x2}]]
+            }
+            lappend blocked [list $owner $x1 [expr {$x1 + [dict get $item width]}] \
+                [expr {2 * $r + 1}] [expr {2 * $r + 1}] {*}$window]
             break
         }
     }
 }
 
+# A trunk may cross the top plate of its own net's capacitor and joins it
+# there. It keeps clear of the bottom-plate strip at the plate's side.
 proc column_free {net x1 x2 l1 l2} {
     global blocked
     foreach block $blocked {
-        lassign $block owner bx1 bx2 bl1 bl2
+        lassign $block owner bx1 bx2 bl1 bl2 wx1 wx2
         if {$bl2 < $l1 || $bl1 > $l2} continue
+        if {$wx1 ne "" && $owner eq $net && $x1 >= $wx1 && $x2 <= $wx2} continue
         if {$bx2 + 0.5 <= $x1 || $bx1 - 0.5 >= $x2} continue
         return 0
     }
@@ -968,14 +994,15 @@ for {set c 0} {$c <= $row_count} {incr c} {
         if {[dict get $p kind] eq "li"} {
             paint_centred mcon $x $y 0.17 0.17
         }
-        if {[dict get $p side] eq "down"} {
+        if {[dict get $p side] eq "down" && [dict get $p kind] ne "m4"} {
             pad_m1 $x $y [dict get $p role]
             paint_centred via1 $x $y 0.26 0.26
             paint_box m2 [expr {$x - 0.14}] [expr {$ty - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.16}]
             paint_centred via2 $x $ty 0.28 0.28
         } else {
             if {[dict get $p kind] ne "m4"} {via_stack $x $y [dict get $p role]}
-            paint_box m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$ty + 0.17}]
+            paint_box m4 [expr {$x - 0.17}] [expr {min($y, $ty) - 0.17}] \
+                [expr {$x + 0.17}] [expr {max($y, $ty) + 0.17}]
             paint_centred via3 $x $ty 0.32 0.32
         }
     }

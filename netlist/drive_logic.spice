@@ -57,14 +57,17 @@ XRt limit_r limit_slow VSS sky130_fd_pr__res_high_po_0p35 l=105 $ about 105 kohm
 * Sample delay
 * ----------------------------------------------------------------------------
 
-* XRd sets the sample delay td, about 5 ns from GATE falling to the close of
-* the EARLY window. Change its length alone to move td.
+* XRd sets the sample delay td, about 15 ns from GATE falling to the close of
+* the EARLY window. Change its length alone to move td. After a late turn-off
+* the rise comparator takes about 10 ns to release, because its array node
+* climbs back from the clamp level, so a 5 ns td read early after turn-offs
+* several ns late at the high rise codes.
 XMd1 delay_r    GATE       VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ small against the resistor
 XMd2 delay_slow GATE       VSS   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ fast reset
 XCd  VDD18      delay_slow VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=4    l=6    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 $ 24 um2 of gate
 XMd3 delayed    delay_slow VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L, little crowbar on the slow edge
 XMd4 delayed    delay_slow VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L, little crowbar on the slow edge
-XRd delay_r delay_slow VSS sky130_fd_pr__res_high_po_0p35 l=29 $ about 30 kohm, sets td
+XRd delay_r delay_slow VSS sky130_fd_pr__res_high_po_0p35 l=130 $ about 130 kohm, sets td
 * XMd5 is slow on purpose because its delay sets the EARLY write window.
 XMd5 delayed_n delayed VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=0.42 l=1.2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the EARLY window
 XMd6 delayed_n delayed VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

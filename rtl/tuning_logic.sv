@@ -31,6 +31,7 @@ module tuning_side #(
     localparam logic [1:0] SEARCH_FALL = 2'd0;
     localparam logic [1:0] STEP_RISE   = 2'd1;
     localparam logic [1:0] TRACK       = 2'd2;
+    localparam logic [1:0] RESUME_FALL = 2'd3;
 
     logic [1:0] state;
     logic [2:0] step_count;
@@ -60,7 +61,8 @@ module tuning_side #(
         rise_up   = 1'b0;
         rise_down = 1'b0;
         case (state)
-            SEARCH_FALL: fall_up = step_due && early && (fall_code < 5'(FALL_MAX));
+            SEARCH_FALL,
+            RESUME_FALL: fall_up = step_due && early && (fall_code < 5'(FALL_MAX));
             STEP_RISE:   rise_up = step_due && late  && (rise_code < 4'(RISE_MAX));
             TRACK: begin
                 if (widen_due) begin
@@ -101,6 +103,13 @@ module tuning_side #(
                         state <= STEP_RISE;
                 STEP_RISE:
                     if (step_due && (!late || rise_code == 4'(RISE_MAX)))
+                        state <= RESUME_FALL;
+                // At the safe rise code the switch turns on near the end of
+                // conduction and the turn-off flag says late with little
+                // current flowing, so the fall search runs again at the
+                // settled rise code.
+                RESUME_FALL:
+                    if (step_due && (!early || fall_code == 5'(FALL_MAX)))
                         state <= TRACK;
                 default: ;
             endcase

@@ -29,23 +29,23 @@ Side 2 mirrors side 1 on AC2.
 
 ## 1 Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean
-clone of commit 184b6db on 21 December 2026, on the schematic. The circuit of
-that commit is the one in this tree, apart from the Kelvin port VSSF of the
-comparator pair, which changes no simulated figure. The later run on commit
-32e5a91 met every row again, with the wake load pulse moved into tracking
-and the power-up runs stopped after their window, and printed the
-efficiency and power-up figures below unchanged. Each cell is the worst
-value at that corner over its loads and samples. The limits are those of the
-maaduct specification, and rows marked own are the project's own.
+The efficiency rows below come from efficiency testbench runs on the
+schematic on 21 December 2026, with the clamp-gate capacitor, the later
+turn-off sample and the second fall search of design notes section 1.25
+(`signoff sim signoff/maaduct.toml efficiency --corner C` on a work tree of
+commit f4e6328 with those changes). The other rows come from the sign-off
+run that `.ci/run` made on a clean clone of commit 184b6db, on the schematic
+of the circuit before those changes. Each cell is the worst value at that
+corner over its loads and samples. The limits are those of the maaduct
+specification, and rows marked own are the project's own.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
 | Tuned cycles with one pulse per switch | 64 of 64 min | 64 | 64 | 64 | efficiency |
-| Efficiency after tuning | 70% min | 76.2% | 77.6% | 74.4% | efficiency |
-| Reverse charge per cycle | 3% max | 0.0% | 0.0% | 0.0% | efficiency |
-| Active overhead from VDC (row at tt) | 0.8 mA max | 0.723 mA | 0.631 mA | 0.923 mA | efficiency |
-| VDC error across the efficiency window | 1% max (own, open) | 2.4% | 3.8% | 2.2% | efficiency |
+| Efficiency after tuning | 70% min (80% stretch) | 82.2% | 83.3% | 80.2% | efficiency |
+| Reverse charge per cycle | 3% max | 0.0% | 0.0% | 0.0004% | efficiency |
+| Active overhead from VDC (row at tt) | 0.8 mA max | 0.688 mA | 0.595 mA | 0.888 mA | efficiency |
+| VDC error across the efficiency window | 1% max (own, open) | 2.2% | 2.6% | 1.9% | efficiency |
 | VDD18 error 300 cycles after PD falls | 2% max | 0.14% | 0.20% | 0.03% | wake |
 | Reverse charge 300 cycles after PD falls | 3% max | 0.0% | 0.0% | 0.0% | wake |
 | VDD18 peak-to-peak, 0.05 to 0.5 mA step | 150 mV max | 75.3 mV | 70.8 mV | 81.4 mV | wake |
@@ -60,23 +60,22 @@ maaduct specification, and rows marked own are the project's own.
 | VDD18 at the first release | 1.71 V min (own) | 1.812 V | 1.799 V | 1.823 V | powerup |
 | Lowest VDD18 during power-up | -0.1 V min (own) | -0.013 V | -0.021 V | -0.005 V | powerup |
 | Worst 1.8 V device voltage, node at -0.75 V | 1.95 V max (own) | 1.837 V | 1.843 V | 1.828 V | comparator |
-| Fall decision at fall code 24 after the junction | 0 mV min (own, open) | -40.2 mV | +24.8 mV | -49.4 mV | fall_reach |
+| Fall decision at fall code 24 after the junction, drawn pair | 0 mV min (own) | +47.4 mV | +54.1 mV | +50.3 mV | fall_reach |
 
-The last row comes from the run on commit 32e5a91 (ss_cold and ff_hot) and
-from a fall_reach run at tt on the working tree of the same circuit. The
-fall comparator decides too early after its node has been on the junction,
-so no fall code holds a switch on up to the current zero, and the switches
-turn off 12 to 14 ns early (design notes, sections 1.20 to 1.23). The
-efficiency window starts one cycle after acquisition ends and holds the
-first widening.
+The last row comes from `signoff run signoff/comparator_pair.toml` on the
+extracted pair of this tree. With the changes of design notes section 1.25
+the switches turn off at the current zero, and the stretch efficiency of
+80% is met at every corner on the schematic. The efficiency window starts
+one cycle after acquisition ends and holds the first widening.
 
 The drawn comparator pair (doc/figures/comparator_pair_layout.png, made by
 `make layout-figure`) is DRC and LVS clean and is judged on its own in
-signoff/comparator_pair.toml. On the extracted pair the fall delay is 3.27
-to 3.64 ns against its 2.6 ns share of the turn-off path, and the
-whole-macro runs still use the schematic pair. The open items are listed in
-signoff/pending, and the design notes record the attempts on the rows that
-are not met.
+signoff/comparator_pair.toml, where the planted layout slip is caught. Its
+fall delay of 5.4 to 5.5 ns (extracted) misses its 2.6 ns share of the
+turn-off path. In the whole macro the drawn pair failed at ss_cold (design
+notes section 1.24), so the whole-macro runs still use the schematic pair.
+The open items are listed in signoff/pending, and the design notes record
+the attempts on the rows that are not met.
 
 ## 2 Use
 
@@ -96,8 +95,9 @@ Records outside CI are make targets: `make timing` (cost of the active cycles
 at tt), `make corners` (the block testbenches at every corner),
 `make crossings` (the block testbenches at the four crossings of process,
 supply, temperature and passives), `make mismatch` (efficiency under
-mismatch, 5 samples at tt) and `make powerup-pd-high` (the first power-up
-with PD high at ss_cold and ff_hot). Their results are recorded in
+mismatch, 5 samples at tt), `make forced-codes` (efficiency with the rise
+code held at each end of its range) and `make powerup-pd-high` (the first
+power-up with PD high at ss_cold and ff_hot). Their results are recorded in
 doc/design_notes.rst.
 
 ## 3 Tools
