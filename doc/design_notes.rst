@@ -772,6 +772,14 @@ the sign-off refuses. That line was removed afterwards, and the run was not
 repeated in the time left. The 35 minutes of the plan are still missed
 (ci_wall_time).
 
+The .ci/run on a clean clone of commit b510e39 with the shared lock beside
+it (21 December 2026, from 13:49 UTC, with three other simulations of
+this work on the same cores for its first 25 minutes and two for its last
+20) took 3711 s in all and 3649 s in the maaduct spec group. Both
+configurations ended SIGNOFF OPEN. The second fall search made acquisition
+40 to 50 cycles longer, and the efficiency testbench now runs about 180
+cycles at each corner.
+
 3 Attempts on rows not met
 ==========================
 
@@ -1029,4 +1037,27 @@ first side ends, so its first 4 cycles still hold the later side at fall
 code 1, which active_cycles does not count, although every gate rose exactly
 once in each of the 64 cycles. The miss stays listed (function_mismatch).
 The last column is junction_off_ns, the junction conduction after turn-off.
+
+8 Rise code forced to each end
+==============================
+
+The forced-codes testbench holds both codes with resistors in place of the
+tuning logic and measures cycles 70 to 170, with the transmitter frozen from
+cycle 70 (make forced-codes, schematic, run of 21 December 2026 at tt on the
+working tree of commit b510e39). The fall code was held at 12, where
+acquisition settles at tt. The table below gives both ends of the rise
+range.
+
+==========  ==========  =======  ============  ============  ==========
+Rise code   Efficiency  Reverse  Junction on   Junction off  One pulse
+==========  ==========  =======  ============  ============  ==========
+1           74.3%       6.13%    6.97 ns       0 ns          100 of 100
+8           82.2%       0%       1.09 ns       0 ns          100 of 100
+==========  ==========  =======  ============  ============  ==========
+
+The rise range moves turn-on over about 6 ns of junction conduction. At
+rise code 1 the switch turns on late and the same fall code conducts 6.1%
+in reverse, so the right fall code depends on the rise code, which is why
+the second fall search runs at the settled rise code (section 1.25). The
+runs at ss_cold and ff_hot were not made (forced_rise_code).
 

@@ -71,7 +71,8 @@ The findings are listed in the table below.
        keep the boundary from 4 ns early to 1 ns late.
      - efficiency testbench, figure junction_off_ns. The sample delay is
        now about 15 ns (design notes 1.25). The runs with the rise code
-       forced to each end are open (forced_rise_code).
+       forced to each end were made at tt only (design notes, section 8,
+       forced_rise_code).
    * - R5
      - The first widening came after every measured window, so no window
        showed the reverse charge of a widened code.
@@ -156,7 +157,8 @@ the fix is not complete, the item is open in signoff/pending.
      - VDC-fed rise references and a folded rise array with thick PMOS
        code switches.
      - comparator testbench, figure rise_lead_max_mv. The runs with the
-       rise code forced to each end are open (forced_rise_code). The
+       rise code forced to each end were made at tt only
+       (forced_rise_code). The
        turn-off sampler at the high rise codes was mended (design notes
        1.25).
    * - S5
@@ -315,8 +317,8 @@ listed in the table below.
        rise comparator's release after a late turn-off.
      - efficiency testbench on the schematic at tt, ss_cold and ff_hot
        (turn-off at the current zero, fall codes 7 to 13). The
-       forced-codes testbench is built but not run on this design
-       (forced_rise_code).
+       forced-codes testbench ran at tt only (design notes, section 8),
+       and ss_cold and ff_hot stay open (forced_rise_code).
    * - R2
      - The change had been run only on the schematic pair.
      - major

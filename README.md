@@ -29,13 +29,10 @@ Side 2 mirrors side 1 on AC2.
 
 ## 1 Results
 
-The efficiency rows below come from efficiency testbench runs on the
-schematic on 21 December 2026, with the clamp-gate capacitor, the later
-turn-off sample and the second fall search of design notes section 1.25
-(`signoff sim signoff/maaduct.toml efficiency --corner C` on a work tree of
-commit f4e6328 with those changes). The other rows come from the sign-off
-run that `.ci/run` made on a clean clone of commit 184b6db, on the schematic
-of the circuit before those changes. Each cell is the worst value at that
+The figures below come from the sign-off run that `.ci/run` made on a clean
+clone of commit b510e39 on 21 December 2026, with the shared lock beside it.
+The whole-macro and block testbenches ran on the schematic, and the last row
+on the extracted comparator pair. Each cell is the worst value at that
 corner over its loads and samples. The limits are those of the maaduct
 specification, and rows marked own are the project's own.
 
@@ -46,9 +43,9 @@ specification, and rows marked own are the project's own.
 | Reverse charge per cycle | 3% max | 0.0% | 0.0% | 0.0004% | efficiency |
 | Active overhead from VDC (row at tt) | 0.8 mA max | 0.688 mA | 0.595 mA | 0.888 mA | efficiency |
 | VDC error across the efficiency window | 1% max (own, open) | 2.2% | 2.6% | 1.9% | efficiency |
-| VDD18 error 300 cycles after PD falls | 2% max | 0.14% | 0.20% | 0.03% | wake |
+| VDD18 error 300 cycles after PD falls | 2% max | 0.17% | 0.22% | 0.03% | wake |
 | Reverse charge 300 cycles after PD falls | 3% max | 0.0% | 0.0% | 0.0% | wake |
-| VDD18 peak-to-peak, 0.05 to 0.5 mA step | 150 mV max | 75.3 mV | 70.8 mV | 81.4 mV | wake |
+| VDD18 peak-to-peak, 0.05 to 0.5 mA step | 150 mV max | 76.0 mV | 74.3 mV | 79.9 mV | wake |
 | Lowest VDD18 through wake-up | -0.1 V min (own) | -0.020 V | -0.026 V | -0.010 V | wake |
 | LDO phase margin, 0.05 and 0.5 mA | 45 deg min | 69.6 deg | 66.3 deg | 73.2 deg | ldo |
 | LDO phase margin, 1 and 2 mA | 45 deg min (own) | 60.9 deg | 56.8 deg | 68.9 deg | ldo |
@@ -59,11 +56,11 @@ specification, and rows marked own are the project's own.
 | Cycles with one pulse after power-up from zero, PD low | 30 of 30 min (own) | 30 | 30 | 30 | powerup |
 | VDD18 at the first release | 1.71 V min (own) | 1.812 V | 1.799 V | 1.823 V | powerup |
 | Lowest VDD18 during power-up | -0.1 V min (own) | -0.013 V | -0.021 V | -0.005 V | powerup |
-| Worst 1.8 V device voltage, node at -0.75 V | 1.95 V max (own) | 1.837 V | 1.843 V | 1.828 V | comparator |
+| Worst 1.8 V device voltage, node at -0.75 V | 1.95 V max (own) | 1.838 V | 1.843 V | 1.828 V | comparator |
 | Fall decision at fall code 24 after the junction, drawn pair | 0 mV min (own) | +47.4 mV | +54.1 mV | +50.3 mV | fall_reach |
 
-The last row comes from `signoff run signoff/comparator_pair.toml` on the
-extracted pair of this tree. With the changes of design notes section 1.25
+The last row comes from signoff/comparator_pair.toml in the same run. With
+the changes of design notes section 1.25
 the switches turn off at the current zero, and the stretch efficiency of
 80% is met at every corner on the schematic. The efficiency window starts
 one cycle after acquisition ends and holds the first widening.
