@@ -26,11 +26,11 @@ build/logic/tuning_reset.vvp: $(RTL) tests/logic/tuning_reset_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/tuning_logic.sv tests/logic/tuning_reset_tb.sv
 
-# Prints unknown_outputs for the sign-off
 build/logic/tuning_acquisition.vvp: $(RTL) tests/logic/tuning_acquisition_tb.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ rtl/tuning_logic.sv tests/logic/tuning_acquisition_tb.sv
 
+# Prints the logic figures for the sign-off
 logic-reset: build/logic/tuning_reset.vvp build/logic/tuning_acquisition.vvp
 	vvp -n build/logic/tuning_reset.vvp
 	vvp -n build/logic/tuning_acquisition.vvp
