@@ -8,7 +8,7 @@ IVERILOG  ?= iverilog
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL       := rtl/tuning_logic.sv rtl/tuning_logic_cosim.sv
 
-.PHONY: all rtl logic-reset test signoff efficiency timing corners mismatch forced-codes powerup-pd-high clean
+.PHONY: all rtl logic-reset test signoff efficiency timing corners mismatch forced-codes powerup-pd-high pd-toggle clean
 
 all: rtl
 
@@ -91,6 +91,12 @@ forced-codes: rtl
 # First power-up with PD high at the corners that CI leaves out
 powerup-pd-high: rtl
 	$(SIGNOFF) sim signoff/maaduct.toml powerup --corner ss_cold,ff_hot --at pd_cycles=60
+
+# PD pulse in each acquisition phase at tt: first fall search, rise steps,
+# second fall search and tracking, found from a logic trace at tt
+pd-toggle: rtl
+	$(SIGNOFF) sim -j 4 sweeps/pd_toggle.toml pd_toggle --corner tt --at toggle_cycle=50,64,100,150 \
+		--out build/work/pd_toggle
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import efficiency, forced_codes, powerup, rectifier, safe_state, stress, timing, wake
+from measure import efficiency, forced_codes, pd_toggle, powerup, rectifier, safe_state, stress, timing, wake
 from measure.waves import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -489,3 +489,127 @@ def test_powerup_refuses_a_run_without_release_or_window(tmp_path, release_cycle
     with pytest.raises(MeasureError):
         powerup.figures(powerup_run(tmp_path / "waves.txt", release_cycle=release_cycle, pd_cycle=pd_cycle), 5,
                         window)
+
+
+# ----------------------------------------------------------------------------
+# Power-down pulse
+# ----------------------------------------------------------------------------
+
+def between(time, first, last):
+    return (time >= first * PERIOD) & (time < last * PERIOD)
+
+
+def toggle_run(path, cycles=32, hv_release=15.0, logic_release=15.0, hv_held=False, pd_wake=12.0, tracks=(18, 19),
+               stuck_codes=(1.0, 1.0), stray_pulse=None, hv_early=None):
+    """PD falls at cycle 1, rises at 8 and falls at pd_wake, with a release, acquisition and tracking after each wake."""
+    time = grid(cycles, points=800)
+    phase = (time / PERIOD) % 1.0
+    first_up = between(time, 3, 8.1)
+    hv = first_up | (time >= hv_release * PERIOD)
+    if hv_held:
+        hv |= between(time, 8, hv_release)
+    if hv_early is not None:
+        hv |= between(time, hv_early, hv_early + 0.5)
+    columns = {
+        "v(vdc)": np.full_like(time, 3.3),
+        "v(vdd18)": np.interp(time / PERIOD, [0, 1, 2.5, 8.1, 8.5, 8.6, 8.7, 12, 14, cycles],
+                              [0, 0, 1.8, 1.8, 0, -0.03, 0, 0, 1.8, 1.8]),
+        "v(pd)": np.where((time < PERIOD) | between(time, 8, pd_wake), 3.3, 0.0),
+        "v(en_hv)": np.where(hv, 3.3, 0.0),
+        "v(rst_n)": np.where(first_up | (time >= logic_release * PERIOD), 1.8, 0.0),
+    }
+    for side, shift in ((1, 0.0), (2, 0.5)):
+        local = (phase + shift) % 1.0
+        low = local >= 0.5
+        columns[f"v(ac{side})"] = np.where(low, -0.05, 3.35)
+        pulse = hv & low & (local > 0.55) & (local < 0.95)
+        if stray_pulse is not None and side == stray_pulse[0]:
+            pulse |= between(time, stray_pulse[1], stray_pulse[1] + 0.2)
+        columns[f"v(xrect.g{side})"] = np.where(pulse, 3.3, 0.0)
+        columns[f"v(track{side})"] = np.where(between(time, 6, 8.1) | (time >= tracks[side - 1] * PERIOD), 1.8, 0.0)
+    finals = {"fall_code1": 12.0, "rise_code1": 5.0, "fall_code2": 11.0, "rise_code2": 6.0}
+    for name, final in finals.items():
+        held = stuck_codes[0] if name == "fall_code1" else stuck_codes[1] if name == "fall_code2" else 1.0
+        columns[name] = np.select([between(time, 5, 8.1), between(time, 8.1, 16), time >= 16 * PERIOD],
+                                  [final / 2, held, final], 1.0)
+    names = list(columns)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+               header=" ".join(["time"] + names), comments="")
+    return path
+
+
+def test_toggle_known_answer(tmp_path):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt"), 10)
+    assert found["toggle_cycle"] == pytest.approx(8.0, abs=0.01)
+    assert found["takeback_ns"] == pytest.approx(1e9 * 0.1 * PERIOD, abs=0.1)
+    assert found["wake_vdd18_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["wake_code_max"] == 1
+    assert found["release_cycle"] == pytest.approx(3.0, abs=0.01)
+    assert found["release_vdd18_v"] == pytest.approx(1.8, abs=1e-6)
+    assert found["early_releases"] == 0
+    assert found["pulses_before_release"] == 0
+    assert found["vdd18_min_v"] == pytest.approx(-0.03, abs=1e-6)
+    assert found["acquisition_cycles"] == pytest.approx(6.0, abs=0.01)
+    assert found["single_pulse_cycles"] == 10
+    assert [found[f"toggle_{name}"] for name in pd_toggle.CODES] == [6.0, 2.5, 5.5, 3.0]
+    assert found["toggle_tracking"] == 2
+    assert [found[name] for name in pd_toggle.CODES] == [12.0, 5.0, 11.0, 6.0]
+
+
+@pytest.mark.parametrize("hv_release, logic_release", [(15.0, 16.0), (16.0, 15.0)])
+def test_toggle_release_waits_for_both(tmp_path, hv_release, logic_release):
+    path = toggle_run(tmp_path / "waves.txt", hv_release=hv_release, logic_release=logic_release)
+    assert pd_toggle.figures(path, 10)["release_cycle"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("tracks", [(18, 20), (20, 18)])
+def test_toggle_acquisition_ends_with_the_first_side(tmp_path, tracks):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt", tracks=tracks), 10)
+    assert found["acquisition_cycles"] == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("stuck_codes", [(6.0, 4.0), (4.0, 6.0)])
+def test_toggle_finds_a_code_left_over_the_power_down(tmp_path, stuck_codes):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt", stuck_codes=stuck_codes), 10)
+    assert found["wake_code_max"] == 6
+
+
+@pytest.mark.parametrize("side", [1, 2])
+def test_toggle_counts_a_pulse_while_pd_is_high(tmp_path, side):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt", stray_pulse=(side, 10)), 10)
+    assert found["pulses_before_release"] == 1
+
+
+@pytest.mark.parametrize("cycle", [2, 8.01])
+def test_toggle_ignores_pulses_before_the_takeback(tmp_path, cycle):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt", stray_pulse=(1, cycle)), 10)
+    assert found["pulses_before_release"] == 0
+
+
+def test_toggle_counts_a_pulse_between_the_wake_and_the_release(tmp_path):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt", stray_pulse=(2, 13)), 10)
+    assert found["pulses_before_release"] == 1
+
+
+def test_toggle_counts_a_release_while_pd_is_high(tmp_path):
+    found = pd_toggle.figures(toggle_run(tmp_path / "waves.txt", hv_early=10), 10)
+    assert found["early_releases"] == 1
+    assert found["release_cycle"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("change", [{"hv_held": True}, {"pd_wake": 40.0}, {"tracks": (40, 40)}, {"window": 20}])
+def test_toggle_refuses_a_run_without_power_down_wake_or_window(tmp_path, change):
+    window = change.pop("window", 10)
+    with pytest.raises(MeasureError):
+        pd_toggle.figures(toggle_run(tmp_path / "waves.txt", **change), window)
+
+
+def test_toggle_refuses_a_run_where_pd_never_rises_again(tmp_path):
+    path = set_column(toggle_run(tmp_path / "waves.txt"), "v(pd)", 2 * PERIOD, 32 * PERIOD, 0.0)
+    with pytest.raises(MeasureError):
+        pd_toggle.figures(path, 10)
+
+
+def test_toggle_command_fails_and_prints_no_figure(capsys):
+    assert pd_toggle.main([str(CASES / "missing_column.txt"), "--window", "30"]) != 0
+    assert "=" not in capsys.readouterr().out
