@@ -12,10 +12,10 @@ pd toggle bench
 * ----------------------------------------------------------------------------
 
 * PD falls at cycle 10, rises again at toggle_cycle and stays high for
-* high_cycles. 40 cycles (2.9 us) is several times what power_control needs
-* to take EN_HV and RST_N back and empty VDD18 (about 0.3 us), and longer than
-* its 0.8 to 1.9 us reference timer, so the second wake starts from a real
-* power-down. tstop is only a bound, the run stops after its window.
+* high_cycles. 40 cycles (2.9 us) is ten times what power_control needs to
+* take EN_HV and RST_N back and empty VDD18 (under 0.3 us at tt), so the
+* second wake starts from a real power-down. tstop is only a bound, because
+* the run stops after its window.
 .param period       = {1 / 13.56e6}
 .param vset         = {vdd}
 .param amplitude0   = {2.5 * vdd / 3.3}
