@@ -333,17 +333,17 @@ the comparator testbench of section 1.10 (settling band -30 to -5 mV, IBC of
 the bias block at each corner). The kept pair then reads as follows
 (comparator testbench, schematic).
 
-==========================  =======  =======  =======
-Figure                      tt       ss_cold  ff_hot
-==========================  =======  =======  =======
-fall_step_max_mv            2.57     2.67     3.34
-fall codes below / above    8 / 6    4 / 7    8 / 8
-fall_delay_ns               1.95     2.21     1.32
-rise_delay_ns               2.49     2.53     2.32
-rise_lead_max_mv            +1189    +1100    +1370
-idle VDD18 / VDC (uA)       68 / 157 57 / 128 94 / 217
-worst_thin_v (V)            1.837    1.843    1.828
-==========================  =======  =======  =======
+==========================  ========  ========  ========
+Figure                      tt        ss_cold   ff_hot
+==========================  ========  ========  ========
+fall_step_max_mv            2.57      2.67      3.34
+fall codes below / above    8 / 6     4 / 7     8 / 8
+fall_delay_ns               1.95      2.21      1.32
+rise_delay_ns               2.49      2.53      2.32
+rise_lead_max_mv            +1189     +1100     +1370
+idle VDD18 / VDC (uA)       68 / 157  57 / 128  94 / 217
+worst_thin_v (V)            1.837     1.843     1.828
+==========================  ========  ========  ========
 
 The step at ff_hot misses the 3.3 mV row by 0.04 mV. Ten mismatch samples
 at tt gave steps of 2.50 to 2.72 mV with 6 to 10 codes below and 4 to 8
@@ -555,7 +555,7 @@ estimate, not a simulation, and it stays open until the flow gives the power
 of the routed logic.
 
 1.20 Fall search ended at its first step
----------------------------------------
+----------------------------------------
 
 In the efficiency testbench at tt (schematic) the fall search ended at fall
 code 1 on both sides, and turn-off stayed about 13 ns early through the
@@ -628,7 +628,7 @@ gate VCPR cut the testbench's rise delay from 2.49 to 1.97 ns at tt but
 raised the fall delay at ff_hot from 1.32 to 2.04 ns, and was not kept.
 
 1.23 Turn-off sampler at the settled rise codes
-----------------------------------------------
+-----------------------------------------------
 
 With the clamp-gate capacitor of section 1.21 and the joint acquisition of
 section 1.20, the efficiency testbench (schematic, runs of 21 December 2026
@@ -718,6 +718,77 @@ window, so both were moved with the longer delay. XCL is one more device
 ahead of the unit arrays in the netlist, which changed every later mismatch
 draw. With the new draw, sample 8 of the comparator testbench leaves 3 fall
 codes above the settling band against the row's 4 (fall_range_above, open).
+
+1.26 Drawn pair at ss_cold: clamp gate at enable and the release of XAF
+-----------------------------------------------------------------------
+
+The safe-state testbench at ss_cold on the drawn pair (section 1.24) was
+run again with the internal nodes of side 1 written out, next to the same
+deck on the schematic pair (runs of 21 December 2026, 16:55 to 17:15 UTC,
+82 cycles, from the working tree of f481777). Two faults showed.
+
+The clamp gate VCL was held at VSS while the pair was disabled, and after
+EN_HV rose the 5 uA of XMPLB had to charge XCL and its wiring to about
+2.4 V. This took about ten cycles, and the switches start about five
+cycles after EN_HV. A low VCL lets XAF fall further and slows its release,
+so the first turn-offs came late, the switch conducted in reverse, VDC fell
+from 2.93 V to 2.1 V, the brown-out detector took the macro back to reset,
+and the cycle repeated. The disable device XMNLX was replaced by XMPLX,
+which parks VCL at VDC, and VCL now settles within the first cycle (2.30 to
+2.47 V at ss_cold, schematic). A high VCL errs toward early turn-off. This
+change is kept. XMPLX is a PMOS ahead of the unit arrays, so the mismatch
+samples are drawn anew. The comparator testbench's ten samples at tt
+(schematic, working tree) give steps of 2.53 to 2.76 mV in the band, 6 to
+11 fall codes below it and 3 to 8 above it, with 3 in sample 9
+(fall_range_above, open).
+
+With VCL mended the drawn pair still failed (42 of 100 single-pulse cycles,
+274% reverse charge at ss_cold). At the safe rise code the switch turns on
+about 8 ns after the node reaches its junction, and the fall comparator then
+has to release XAF from about -0.63 V to about 1.7 V before it can switch.
+On the drawn pair this took 10 ns against 5 ns on the schematic, because
+the extracted array node carries 0.26 pF of wiring, and the clamp that
+recharges it and NFF is bounded at 100 uA. The bounce of VCPF through the
+cascode added to it, because the cascode then needs XAF higher still. A
+block testbench with the node 8 ns on its junction and then ramping
+through zero at 20 mV/ns gave a fall decision 4.3 ns after the zero
+crossing on the schematic and 7.3 ns on the drawn pair (ss_cold).
+
+Two changes to the fall clamp were tried on the drawn pair. The table below
+gives the block testbench's delay (ss_cold), the comparator testbench's fall
+delay (extracted, three corners) and the whole macro on the drawn pair (efficiency runs of 21 December 2026, 18:17
+to 19:47 UTC, working trees).
+
+=================================  ===========  ===========  ==========================
+Change                             Block delay  Fall delay   Whole macro, drawn pair
+=================================  ===========  ===========  ==========================
+XMPLX alone (kept)                 7.3 ns       5.4-5.6 ns   safe state failed, ss_cold
+XMPLX, XMLIMF L 2 to 0.5 um        4.1 ns       5.3-5.5 ns   safe state met, ss_cold;
+                                                             fall code 21 at ff_hot,
+                                                             8.0% reverse; acquisition
+                                                             did not end at ss_cold
+XMPLX, short XMLIMF, 1 pF on VCPF  3.4 ns       3.4-4.2 ns   fall code 22 at ff_hot,
+                                                             13.9% reverse; acquisition
+                                                             did not end at ss_cold
+=================================  ===========  ===========  ==========================
+
+The second row keeps the width of XMLIMF, which raises the clamp's bound
+from 100 uA to about 400 uA, and the third halves it as well.
+Both brought the fall decisions earlier in the macro's ramp (about 18 and
+28 mV at code 24 in the fall_reach testbench at tt), so the second fall search had
+to climb further. It did not stop where turn-off reached the current zero,
+because the drawn rise comparator released 12 to 14 ns after a late
+turn-off, while the turn-off sample closes 14.3 ns after the gate falls at
+ff_hot, and the turn-off flag kept reading early. The search then ran the
+fall code to 21 and 22, where the switch conducts in reverse. Neither
+change was kept, and the whole macro still simulates the schematic pair.
+The next step is a turn-off sample that outlasts the drawn rise
+comparator's release, or a faster release (the rise clamp XMLIMR has the
+same 40 uA bound).
+
+The capacitor on VCPF was first placed among the reference capacitors,
+where the router moved the LEAD input beside LEADB (7 fF). The edge of
+LEAD then took LEADB 0.2 V below VSS, and a 1.8 V device saw 2.01 V.
 
 2 Simulation time
 =================
@@ -838,6 +909,15 @@ because its row judges the tt samples only.
        extracted netlist still left 2.96 ns at ss_cold, and the rest sits
        in the kit cells' own drain and well capacitance, so the row needs a
        change to the fall stage's sizing.
+   * - comparator_pair fall_delay
+     - 3
+     - Clamp limiter XMLIMF shortened to L = 0.5 um at half the width, and
+       a 1 pF capacitor XCPF on VCPF (section 1.26): 3.37, 3.62 and
+       4.23 ns at tt, ss_cold and ff_hot, extracted. The fall decisions
+       came about 25 mV earlier in the whole macro, acquisition on the
+       drawn pair ran the fall code to the top of its range, and the
+       change was withdrawn. The row stands as unmet with 5.42 to
+       5.55 ns after three attempts.
 
 4 Known misses
 ==============
@@ -847,8 +927,9 @@ second search after the rise steps sets the fall code (section 1.25). A
 single early flag can end that search past the optimum, because it decides
 on one flag (fourth review round, R5).
 
-The drawn comparator pair failed at ss_cold in the whole macro (section
-1.24), so the whole-macro testbenches still simulate the schematic pair.
+The drawn comparator pair failed at ss_cold in the whole macro (sections
+1.24 and 1.26), so the whole-macro testbenches still simulate the schematic
+pair.
 
 The rise comparator delay (2.3 to 2.5 ns) takes the whole 2.5 ns turn-on
 budget, so the rise output fires with the node at about -0.4 V (figure
@@ -868,9 +949,10 @@ than in it, so that the safe-state testbench can hold the codes without a
 switch in the product.
 
 The whole-macro testbenches still simulate the comparator pair's schematic
-(comparator_pair_in_macro in signoff/pending). One efficiency run on the
-drawn pair at tt was started with the clamp-gate capacitor of section 1.21
-and stopped when that capacitor was withdrawn, so none has finished.
+(comparator_pair_in_macro in signoff/pending). The efficiency runs on the
+drawn pair with the clamp changes of section 1.26 finished at ss_cold and
+ff_hot and failed there. The kept drawn pair, with XMPLX alone, was not run
+in the whole macro.
 
 Under mismatch the second side can end acquisition up to 4 cycles after
 the first, and the efficiency window then holds cycles in which its fall
@@ -888,25 +970,25 @@ below gives the rows that the testbenches print. The comparator at A was
 run again on the kept netlist, because the first run saw a trial capacitor
 on VCPR.
 
-==================================  =========  ========  ========  ========  ========
-Row (limit)                         Testbench  A         B         C         D
-==================================  =========  ========  ========  ========  ========
-comparator_thin_oxide (1.95 V)      comparator 1.839     1.830     1.843     1.828
-fall step, nominal (3.3 mV)         comparator 2.62      2.77      2.69      3.31
-clock_thin_oxide (1.95 V)           clock      1.845     1.851     1.898     1.837
-drive_set_race (90%)                drive_path 99.997    99.998    99.998    99.998
-bias_startup (5 us)                 bias       1.133     0.882     1.113     0.766
-bias_start_on_ramp (2.5 V)          bias       1.936     1.898     2.189     1.866
-ldo_phase_margin 0.05 mA (45 deg)   ldo        74.1      73.5      72.0      73.9
-ldo_phase_margin 0.5 mA (45 deg)    ldo        71.4      76.6      71.9      69.9
-ldo_margin_heavy 2 mA (45 deg)      ldo        63.6      71.6      64.7      60.8
-ldo_tail_headroom (0.1 V)           ldo        0.489     0.477     0.500     0.543
-ldo_startup_peak (1.95 V)           ldo        1.805     1.800     1.819     1.840
-order_release (1.71 V)              power_ctl  1.776     1.776     1.785     1.779
-order_vdc_drop (0.3 V)              power_ctl  0.133     0.107     0.096     0.126
-brownout_filter (1 us)              power_ctl  1.844     1.121     1.338     2.097
-powerdown_current (5 uA)            powerdown  0.027     0.138     0.027     0.166
-==================================  =========  ========  ========  ========  ========
+==================================  ==========  ========  ========  ========  ========
+Row (limit)                         Testbench   A         B         C         D
+==================================  ==========  ========  ========  ========  ========
+comparator_thin_oxide (1.95 V)      comparator  1.839     1.830     1.843     1.828
+fall step, nominal (3.3 mV)         comparator  2.62      2.77      2.69      3.31
+clock_thin_oxide (1.95 V)           clock       1.845     1.851     1.898     1.837
+drive_set_race (90%)                drive_path  99.997    99.998    99.998    99.998
+bias_startup (5 us)                 bias        1.133     0.882     1.113     0.766
+bias_start_on_ramp (2.5 V)          bias        1.936     1.898     2.189     1.866
+ldo_phase_margin 0.05 mA (45 deg)   ldo         74.1      73.5      72.0      73.9
+ldo_phase_margin 0.5 mA (45 deg)    ldo         71.4      76.6      71.9      69.9
+ldo_margin_heavy 2 mA (45 deg)      ldo         63.6      71.6      64.7      60.8
+ldo_tail_headroom (0.1 V)           ldo         0.489     0.477     0.500     0.543
+ldo_startup_peak (1.95 V)           ldo         1.805     1.800     1.819     1.840
+order_release (1.71 V)              power_ctl   1.776     1.776     1.785     1.779
+order_vdc_drop (0.3 V)              power_ctl   0.133     0.107     0.096     0.126
+brownout_filter (1 us)              power_ctl   1.844     1.121     1.338     2.097
+powerdown_current (5 uA)            powerdown   0.027     0.138     0.027     0.166
+==================================  ==========  ========  ========  ========  ========
 
 Every row at every crossing is met. The power_control rows on early
 releases, false resets, brown-out reset and re-release were met at every
@@ -953,19 +1035,20 @@ The table below gives the drawn pair's figures (signoff runs of
 signoff/comparator_pair.toml, extracted capacitance only, on the working
 trees of 21 December 2026). The first two columns are without the
 clamp-gate capacitor XCL. The third holds the hand-placed fall output group
-and the fourth adds XCL, which is the layout kept.
+and the fourth adds XCL. The last column adds XMPLX, which parks the clamp
+gate at VDC (section 1.26), and is the layout kept.
 
-=============================  =======  =======  ===========  =======
-Figure                         First    Rows     Hand-placed  Kept
-=============================  =======  =======  ===========  =======
-area (um2)                     107,389  85,543   84,661       84,661
-wiring capacitance (fF)        4,650    3,456    3,382        3,429
-fall delay, tt (ns)            5.65     3.40     3.01         5.38
-fall delay, ss_cold (ns)       6.25     3.64     3.32         5.37
-fall delay, ff_hot (ns)        5.36     3.27     2.89         5.48
-fall_reach_late, tt (mV)       none     +3.0     -1.9         +47.4
-worst 1.8 V device voltage (V) 1.84     1.92     1.91         1.91
-=============================  =======  =======  ===========  =======
+================================  =======  =======  ===========  =======  =======
+Figure                            First    Rows     Hand-placed  XCL      Kept
+================================  =======  =======  ===========  =======  =======
+area (um2)                        107,389  85,543   84,661       84,661   84,661
+wiring capacitance (fF)           4,650    3,456    3,382        3,429    3,434
+fall delay, tt (ns)               5.65     3.40     3.01         5.38     5.42
+fall delay, ss_cold (ns)          6.25     3.64     3.32         5.37     5.55
+fall delay, ff_hot (ns)           5.36     3.27     2.89         5.48     5.48
+fall_reach_late, tt (mV)          none     +3.0     -1.9         +47.4    +47.4
+worst 1.8 V device voltage (V)    1.84     1.92     1.91         1.91     1.93
+================================  =======  =======  ===========  =======  =======
 
 DRC (Magic and the kit's KLayout deck) and LVS are clean. The fall delay
 misses its 2.6 ns share of the turn-off path (row fall_delay, open). A test
@@ -992,7 +1075,8 @@ ss_cold, ff_hot), and fall_reach_early -37.9, -20.4 and -55.7 mV.
 The planted layout slip runs YF over the AC trunk on metal 5. Without XCL it
 was not caught (fall_reach_early -11.9 mV at ss_cold under it). With XCL,
 fall_reach_early reads -2.0 mV at ss_cold under it against -10 mV, so the
-fault is caught. Under the slip the fall delay is 6.3 to 7.0 ns.
+fault is caught. Under the slip the fall delay is 6.3 to 7.0 ns. The kept
+layout reads -2.0 mV at ss_cold under it as well.
 
 Layout failures met: a Tcl procedure named snap replaced Magic's own
 command and broke the kit's generators, so helper procedures take names that
@@ -1061,3 +1145,33 @@ in reverse, so the right fall code depends on the rise code, which is why
 the second fall search runs at the settled rise code (section 1.25). The
 runs at ss_cold and ff_hot were not made (forced_rise_code).
 
+
+9 PD pulses in each tuning phase
+================================
+
+The PD pulse testbench (benches/pd_toggle.sp, make pd-toggle) wakes the
+whole macro at cycle 10, drives PD high again for 40 cycles (2.9 us) at a
+chosen cycle and measures the second wake. A trace of the same testbench
+without the pulse placed the phases at tt. The first fall search ran from
+cycle 48.4 to 52.4 and the rise steps from there to cycle 76.5. The second
+fall search ended at cycle 124.5, and tracking followed. One pulse was then
+placed in each phase (run of 21 December 2026 at tt on commit 75b7493,
+schematic pair, before the changes of section 1.26). The table below gives
+the second wake after each pulse.
+
+==============  ==================  ============  =========  ======  ============  =========  ======
+Pulse at cycle  Phase               Release       VDD18 at   Stray   Acquisition   One pulse  Codes
+                                    after fall    release    pulses                in 30      at end
+==============  ==================  ============  =========  ======  ============  =========  ======
+50              first fall search   35.7 cycles   1.804 V    0       114.4 cycles  30         13, 6
+64              rise steps          35.7 cycles   1.804 V    0       114.4 cycles  30         13, 6
+100             second fall search  35.6 cycles   1.804 V    0       114.4 cycles  30         13, 6
+150             tracking            35.6 cycles   1.804 V    0       114.4 cycles  30         13, 6
+==============  ==================  ============  =========  ======  ============  =========  ======
+
+EN_HV and RST_N were taken back 3 ns after PD rose, and VDD18 was at 0 V
+with every code at 1 when PD fell again. No release was early, and VDD18
+stayed above -20 mV. Acquisition took as long as after the first wake.
+Stray pulses are counted from the takeback of EN_HV and RST_N to the
+release, so that a pulse already under way at the PD edge, 3 ns earlier, is
+not counted. Only tt was run.

@@ -68,9 +68,10 @@ one cycle after acquisition ends and holds the first widening.
 The drawn comparator pair (doc/figures/comparator_pair_layout.png, made by
 `make layout-figure`) is DRC and LVS clean and is judged on its own in
 signoff/comparator_pair.toml, where the planted layout slip is caught. Its
-fall delay of 5.4 to 5.5 ns (extracted) misses its 2.6 ns share of the
-turn-off path. In the whole macro the drawn pair failed at ss_cold (design
-notes section 1.24), so the whole-macro runs still use the schematic pair.
+fall delay of 5.4 to 5.6 ns (extracted) misses its 2.6 ns share of the
+turn-off path after three recorded attempts. In the whole macro the drawn
+pair failed at ss_cold (design notes sections 1.24 and 1.26), so the
+whole-macro runs still use the schematic pair.
 The open items are listed in signoff/pending, and the design notes record
 the attempts on the rows that are not met.
 
@@ -93,9 +94,10 @@ at tt), `make corners` (the block testbenches at every corner),
 `make crossings` (the block testbenches at the four crossings of process,
 supply, temperature and passives), `make mismatch` (efficiency under
 mismatch, 5 samples at tt), `make forced-codes` (efficiency with the rise
-code held at each end of its range) and `make powerup-pd-high` (the first
-power-up with PD high at ss_cold and ff_hot). Their results are recorded in
-doc/design_notes.rst.
+code held at each end of its range), `make powerup-pd-high` (the first
+power-up with PD high at ss_cold and ff_hot) and `make pd-toggle` (PD taken
+high for 40 cycles in each phase of acquisition and tracking, then the wake
+again, at tt). Their results are recorded in doc/design_notes.rst.
 
 ## 3 Tools
 
