@@ -734,13 +734,12 @@ cycles after EN_HV. A low VCL lets XAF fall further and slows its release,
 so the first turn-offs came late, the switch conducted in reverse, VDC fell
 from 2.93 V to 2.1 V, the brown-out detector took the macro back to reset,
 and the cycle repeated. The disable device XMNLX was replaced by XMPLX,
-which parks VCL at VDC, and VCL now settles within the first cycle (2.30 to
-2.47 V at ss_cold, schematic). A high VCL errs toward early turn-off. This
-change is kept. XMPLX is a PMOS ahead of the unit arrays, so the mismatch
-samples are drawn anew. The comparator testbench's ten samples at tt
-(schematic, working tree) give steps of 2.53 to 2.76 mV in the band, 6 to
-11 fall codes below it and 3 to 8 above it, with 3 in sample 9
-(fall_range_above, open).
+which parks VCL at VDC, and VCL then settled within the first cycle (2.30
+to 2.47 V at ss_cold, schematic). A high VCL errs toward early turn-off.
+In the CI run on a clean clone of da49b03, however, the powerdown
+testbench at ff_hot and 85 C did not finish within its time-out with
+XMPLX in place, and there was no time left to find why, so XMNLX is back
+and the fault stands open (comparator_pair_in_macro).
 
 With VCL mended the drawn pair still failed (42 of 100 single-pulse cycles,
 274% reverse charge at ss_cold). At the safe rise code the switch turns on
@@ -762,7 +761,7 @@ to 19:47 UTC, working trees).
 =================================  ===========  ===========  ==========================
 Change                             Block delay  Fall delay   Whole macro, drawn pair
 =================================  ===========  ===========  ==========================
-XMPLX alone (kept)                 7.3 ns       5.4-5.6 ns   safe state failed, ss_cold
+XMPLX alone                        7.3 ns       5.4-5.6 ns   safe state failed, ss_cold
 XMPLX, XMLIMF L 2 to 0.5 um        4.1 ns       5.3-5.5 ns   safe state met, ss_cold;
                                                              fall code 21 at ff_hot,
                                                              8.0% reverse; acquisition
@@ -951,8 +950,7 @@ switch in the product.
 The whole-macro testbenches still simulate the comparator pair's schematic
 (comparator_pair_in_macro in signoff/pending). The efficiency runs on the
 drawn pair with the clamp changes of section 1.26 finished at ss_cold and
-ff_hot and failed there. The kept drawn pair, with XMPLX alone, was not run
-in the whole macro.
+ff_hot and failed there.
 
 Under mismatch the second side can end acquisition up to 4 cycles after
 the first, and the efficiency window then holds cycles in which its fall
@@ -1035,20 +1033,19 @@ The table below gives the drawn pair's figures (signoff runs of
 signoff/comparator_pair.toml, extracted capacitance only, on the working
 trees of 21 December 2026). The first two columns are without the
 clamp-gate capacitor XCL. The third holds the hand-placed fall output group
-and the fourth adds XCL. The last column adds XMPLX, which parks the clamp
-gate at VDC (section 1.26), and is the layout kept.
+and the fourth adds XCL, which is the layout kept.
 
-================================  =======  =======  ===========  =======  =======
-Figure                            First    Rows     Hand-placed  XCL      Kept
-================================  =======  =======  ===========  =======  =======
-area (um2)                        107,389  85,543   84,661       84,661   84,661
-wiring capacitance (fF)           4,650    3,456    3,382        3,429    3,434
-fall delay, tt (ns)               5.65     3.40     3.01         5.38     5.42
-fall delay, ss_cold (ns)          6.25     3.64     3.32         5.37     5.55
-fall delay, ff_hot (ns)           5.36     3.27     2.89         5.48     5.48
-fall_reach_late, tt (mV)          none     +3.0     -1.9         +47.4    +47.4
-worst 1.8 V device voltage (V)    1.84     1.92     1.91         1.91     1.93
-================================  =======  =======  ===========  =======  =======
+================================  =======  =======  ===========  =======
+Figure                            First    Rows     Hand-placed  Kept
+================================  =======  =======  ===========  =======
+area (um2)                        107,389  85,543   84,661       84,661
+wiring capacitance (fF)           4,650    3,456    3,382        3,429
+fall delay, tt (ns)               5.65     3.40     3.01         5.38
+fall delay, ss_cold (ns)          6.25     3.64     3.32         5.37
+fall delay, ff_hot (ns)           5.36     3.27     2.89         5.48
+fall_reach_late, tt (mV)          none     +3.0     -1.9         +47.4
+worst 1.8 V device voltage (V)    1.84     1.92     1.91         1.91
+================================  =======  =======  ===========  =======
 
 DRC (Magic and the kit's KLayout deck) and LVS are clean. The fall delay
 misses its 2.6 ns share of the turn-off path (row fall_delay, open). A test
@@ -1075,8 +1072,7 @@ ss_cold, ff_hot), and fall_reach_early -37.9, -20.4 and -55.7 mV.
 The planted layout slip runs YF over the AC trunk on metal 5. Without XCL it
 was not caught (fall_reach_early -11.9 mV at ss_cold under it). With XCL,
 fall_reach_early reads -2.0 mV at ss_cold under it against -10 mV, so the
-fault is caught. Under the slip the fall delay is 6.3 to 7.0 ns. The kept
-layout reads -2.0 mV at ss_cold under it as well.
+fault is caught. Under the slip the fall delay is 6.3 to 7.0 ns.
 
 Layout failures met: a Tcl procedure named snap replaced Magic's own
 command and broke the kit's generators, so helper procedures take names that

@@ -598,7 +598,7 @@ lappend rows [group_row {XMPB XMPBX XMPCB XMPCX XMPNB XMRFP XMEP XMEN XMNCS XMNB
 # cascode string and the whole clamp replica, with its gate capacitor
 # XCL faces down, where the channel already carries VCL and VSS. Facing up
 # it would add a VSS track under the fall rows and lengthen VCPF.
-set row [group_row {XMPLB XMNLD XMPLX XMPLR} 3.0 3.0]
+set row [group_row {XMPLB XMNLD XMNLX XMPLR} 3.0 3.0]
 dict set row items [concat $resistors [dict get $row items] [list [capacitor_item XCL down]]]
 lappend rows $row
 

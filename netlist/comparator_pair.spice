@@ -30,14 +30,10 @@ XMPCX    VCPR   EN_HV  VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=2      l=0.
 * XCL holds VCL while AC sits on its junction. Without it the clamp gate
 * charge pulled VCL down to about 0.8 V and its overshoot on recovery ended
 * the fall decision near -40 mV even at fall code 24.
-* XMPLX parks VCL at VDC while disabled. Charged from VSS at 5 uA, XCL took
-* about ten cycles to settle after enable, and a low VCL slows the release
-* of XAF, so the first turn-offs came late and the switch conducted in
-* reverse. A high VCL errs the other way, toward early turn-off.
 XMPLB    VCL    IBC    VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=5      l=2    nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58    $ half unit, 5 uA
 XMNLD    VCL    VCL    NLR    NLR    sky130_fd_pr__nfet_g5v0d10v5  w=4      l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58     $ replica of the follower clamps, body on source
 XMPLR    VSS    VCPF   NLR    NLR    sky130_fd_pr__pfet_g5v0d10v5  w=3.7    l=1    nf=1  ad=1.073   as=1.073   pd=7.98    ps=7.98     $ fall cascode replica at its trip density
-XMPLX    VCL    EN_HV  VDC    VDC    sky130_fd_pr__pfet_g5v0d10v5  w=1      l=0.5  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ parks VCL at VDC while disabled
+XMNLX    VCL    ENB    VSS    VSS    sky130_fd_pr__nfet_g5v0d10v5  w=1      l=0.5  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ clamps off while disabled
 XCL      VCL    VSS    sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4              $ 1 pF, holds VCL through the junction phase
 
 * thin-oxide bias, 10 uA each

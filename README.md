@@ -68,7 +68,7 @@ one cycle after acquisition ends and holds the first widening.
 The drawn comparator pair (doc/figures/comparator_pair_layout.png, made by
 `make layout-figure`) is DRC and LVS clean and is judged on its own in
 signoff/comparator_pair.toml, where the planted layout slip is caught. Its
-fall delay of 5.4 to 5.6 ns (extracted) misses its 2.6 ns share of the
+fall delay of 5.4 to 5.5 ns (extracted) misses its 2.6 ns share of the
 turn-off path after three recorded attempts. In the whole macro the drawn
 pair failed at ss_cold (design notes sections 1.24 and 1.26), so the
 whole-macro runs still use the schematic pair.
