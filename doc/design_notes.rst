@@ -926,9 +926,20 @@ second search after the rise steps sets the fall code (section 1.25). A
 single early flag can end that search past the optimum, because it decides
 on one flag (fourth review round, R5).
 
-The drawn comparator pair failed at ss_cold in the whole macro (sections
-1.24 and 1.26), so the whole-macro testbenches still simulate the schematic
-pair.
+The efficiency row asks for extracted comparators, and the kept circuit
+with the drawn pair in both sides fails in the whole macro at tt, ss_cold
+and ff_hot, so the whole-macro testbenches simulate the comparator pair's
+schematic (comparator_pair_in_macro in signoff/pending). At tt every
+turn-on reads late, the rise code reaches 8, and there the drawn rise
+comparator releases so late that the switch turns on with its node at VDC
+and VDC collapses. At ss_cold the clamp gate starts at VSS after enable,
+the first turn-offs come late, and VDC collapses, with restarts (section
+1.26). At ff_hot the drawn rise comparator stays active past the turn-off
+sample, so late turn-offs read early, the fall code climbs past the
+current zero, and the reverse charge exceeds 3%. The efficiency,
+reverse-charge, wake-up and load-step rows are therefore not met on the
+extracted pair. The tt and ff_hot figures of section 1.24 are of an
+earlier circuit.
 
 The rise comparator delay (2.3 to 2.5 ns) takes the whole 2.5 ns turn-on
 budget, so the rise output fires with the node at about -0.4 V (figure
@@ -946,11 +957,6 @@ set at 3.3 V.
 The tuning logic is instanced beside maaduct_control inside maaduct rather
 than in it, so that the safe-state testbench can hold the codes without a
 switch in the product.
-
-The whole-macro testbenches still simulate the comparator pair's schematic
-(comparator_pair_in_macro in signoff/pending). The efficiency runs on the
-drawn pair with the clamp changes of section 1.26 finished at ss_cold and
-ff_hot and failed there.
 
 Under mismatch the second side can end acquisition up to 4 cycles after
 the first, and the efficiency window then holds cycles in which its fall

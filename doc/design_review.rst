@@ -233,8 +233,8 @@ the fix is not complete, the item is open in signoff/pending.
        line widths belong to the layout.
      - wake testbench, figure sense_passive_ma. The drawn pair has its own
        Kelvin lines and guard ring (signoff/comparator_pair.toml). The
-       whole macro does not simulate the drawn pair, which failed at
-       ss_cold there (comparator_pair_in_macro).
+       whole macro does not simulate the drawn pair, which fails there
+       (comparator_pair_in_macro).
 
 3 Third round, tuning acquisition
 =================================
@@ -322,8 +322,9 @@ listed in the table below.
    * - R2
      - The change had been run only on the schematic pair.
      - major
-     - The drawn pair was run in the whole macro and failed at ss_cold
-       (design notes 1.24), so the macro keeps the schematic pair.
+     - The drawn pair fails in the whole macro at tt, ss_cold and
+       ff_hot (design notes, section 4), so the macro keeps the schematic
+       pair.
      - comparator_pair_in_macro in signoff/pending.
    * - R3
      - The reset test held none of the new state. Eight of nine mutants

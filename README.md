@@ -27,6 +27,25 @@ offset are compensated together. The technique follows chapter 4 of
 
 Side 2 mirrors side 1 on AC2.
 
+The macro has the pins below, as the port table of the maaduct
+architecture (section 2, Ports) gives them.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| AC1, AC2 | inout | 0..VDC | Coil terminals, 66 pF MIM tank across them outside the macro |
+| VDC | out | supply | Rectified rail, 3.0 to 3.6 V, 4.7 nF and load off-chip |
+| VDD18 | out | 1.8 V | Regulated rail, 200 pF MIM inside, 0.05 to 0.5 mA external |
+| VSS | ground | | Substrate and return |
+| PD | in | VDC | Power-down, active high, CMOS levels referred to VDC, to be driven from the VDC domain |
+| TRIM_REF[2:0] | in | VDC | Static VDD18 reference trim, tied to 100 in use |
+
+PD feeds a Schmitt trigger on VDC (power_control.spice), so a 1.8 V logic
+high does not power the macro down. TRIM_REF[2:0] drives inverters on VDC
+(bias.spice), and each code shorts segments of the reference string. The
+string is sized for a step of about 1.5% of VDD18 per code, so every other
+code moves VDD18 off nominal; all testbenches tie the pins to 100, and no
+testbench characterises the other codes.
+
 ## 1 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a clean
@@ -69,9 +88,20 @@ The drawn comparator pair (doc/figures/comparator_pair_layout.png, made by
 `make layout-figure`) is DRC and LVS clean and is judged on its own in
 signoff/comparator_pair.toml, where the planted layout slip is caught. Its
 fall delay of 5.4 to 5.5 ns (extracted) misses its 2.6 ns share of the
-turn-off path after three recorded attempts. In the whole macro the drawn
-pair failed at ss_cold (design notes sections 1.24 and 1.26), so the
-whole-macro runs still use the schematic pair.
+turn-off path after three recorded attempts.
+
+The efficiency row asks for extracted comparators, and with the drawn pair
+in both sides the whole macro fails at tt, ss_cold and ff_hot. At tt every
+turn-on reads late, so the rise code reaches 8, where the drawn rise
+comparator releases so late that the switch turns on with its node at VDC,
+and VDC collapses. At ss_cold the clamp gate starts at VSS after enable, the
+first turn-offs come late, and VDC collapses, with restarts. At ff_hot the
+drawn rise comparator stays active past the turn-off sample, so late
+turn-offs read early, the fall code climbs past the current zero, and the
+reverse charge exceeds 3%. The efficiency, reverse-charge, wake-up and
+load-step rows are therefore not met on the extracted pair, and the table
+above gives the schematic pair's figures (comparator_pair_in_macro in
+signoff/pending).
 The open items are listed in signoff/pending, and the design notes record
 the attempts on the rows that are not met.
 
