@@ -49,7 +49,7 @@ testbench characterises the other codes.
 ## 1 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a clean
-clone of commit b510e39 on 21 December 2026, with the shared lock beside it.
+clone of commit 3c7e066 on 22 December 2026, with the shared lock beside it.
 The whole-macro and block testbenches ran on the schematic, and the last row
 on the extracted comparator pair. Each cell is the worst value at that
 corner over its loads and samples. The limits are those of the maaduct
@@ -60,6 +60,8 @@ specification, and rows marked own are the project's own.
 | Tuned cycles with one pulse per switch | 64 of 64 min | 64 | 64 | 64 | efficiency |
 | Efficiency after tuning | 70% min (80% stretch) | 82.2% | 83.3% | 80.2% | efficiency |
 | Reverse charge per cycle | 3% max | 0.0% | 0.0% | 0.0004% | efficiency |
+| Rise comparator threshold after trim, schematic | reported | -405.3 mV | -321.7 mV | -365.1 mV | efficiency |
+| Fall comparator threshold after trim, schematic | reported | -18.6 mV | -20.4 mV | -19.8 mV | efficiency |
 | Active overhead from VDC (row at tt) | 0.8 mA max | 0.688 mA | 0.595 mA | 0.888 mA | efficiency |
 | VDC error across the efficiency window | 1% max (own, open) | 2.2% | 2.6% | 1.9% | efficiency |
 | VDD18 error 300 cycles after PD falls | 2% max | 0.17% | 0.22% | 0.03% | wake |
@@ -78,7 +80,12 @@ specification, and rows marked own are the project's own.
 | Worst 1.8 V device voltage, node at -0.75 V | 1.95 V max (own) | 1.838 V | 1.843 V | 1.828 V | comparator |
 | Fall decision at fall code 24 after the junction, drawn pair | 0 mV min (own) | +47.4 mV | +54.1 mV | +50.3 mV | fall_reach |
 
-The last row comes from signoff/comparator_pair.toml in the same run. With
+The comparator thresholds after trim are the switch-node voltage at the
+deciding edge of the rise output before each turn-on, and of the fall
+output before each turn-off, averaged over both sides and the cycles of the
+efficiency window; the maaduct specification reports them and sets no
+limit. The last row comes from
+signoff/comparator_pair.toml in the same run. With
 the changes of design notes section 1.25
 the switches turn off at the current zero, and the stretch efficiency of
 80% is met at every corner on the schematic. The efficiency window starts
