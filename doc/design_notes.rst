@@ -854,8 +854,8 @@ The .ci/run on a clean clone of commit 3c7e066 with the shared lock beside
 it (22 December 2026, from 15:20 UTC, with nothing else of this work
 running on the eight cores) took 1274 s in all and 1233 s in the maaduct
 spec group. Both configurations ended SIGNOFF OPEN, and every figure that
-the README's results table quotes came out as in the run of b510e39, to the
-digits quoted. The efficiency testbench took 627 to 682 s of analysis at
+the README's results table had quoted from the run of b510e39 came out the
+same, to the digits quoted. The efficiency testbench took 627 to 682 s of analysis at
 the three corners for about 180 cycles (3.5 to 3.8 s per cycle), and the
 wake testbench 1132 to 1228 s. No CI run on two cores has been made, so
 ci_wall_time stays open.

@@ -27,8 +27,8 @@ offset are compensated together. The technique follows chapter 4 of
 
 Side 2 mirrors side 1 on AC2.
 
-The macro has the pins below, as the port table of the maaduct
-architecture (section 2, Ports) gives them.
+The macro has the pins below, after the port table of the maaduct
+architecture (section 2, Ports).
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -84,11 +84,10 @@ The comparator thresholds after trim are the switch-node voltage at the
 deciding edge of the rise output before each turn-on, and of the fall
 output before each turn-off, averaged over both sides and the cycles of the
 efficiency window; the maaduct specification reports them and sets no
-limit. The last row comes from
-signoff/comparator_pair.toml in the same run. With
-the changes of design notes section 1.25
-the switches turn off at the current zero, and the stretch efficiency of
-80% is met at every corner on the schematic. The efficiency window starts
+limit. The last row comes from signoff/comparator_pair.toml in the same
+run. With the changes of design notes section 1.25 the switches turn off at
+the current zero, and the stretch efficiency of 80% is met at every corner
+on the schematic. The efficiency window starts
 one cycle after acquisition ends and holds the first widening.
 
 The drawn comparator pair (doc/figures/comparator_pair_layout.png, made by
